@@ -1,0 +1,76 @@
+* ---------------------------------------------------------------------------
+* afe.spice    analog front end with its interface cells
+* ---------------------------------------------------------------------------
+.subckt afe vcell vpot vref vcm
++ clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
++ clk_c rst_n_c test_c test_ch_c por3_c por2_c por1_c por0_c bor1_c bor0_c
++ deb4_c deb3_c deb2_c deb1_c deb0_c
++ sample sample_top cmp_en strobe d7 d6 d5 d4 d3 d2 d1 d0 mux_sel cmp
++ vdd vss
+
+* ---------------------------------------------------------------- signal path
+Xdivider    vcell tap vss                                   divider
+Xmux        tap vpot mux_sel_a vin vdd vss                  input_mux
+Xdac        vin vref vcm top sample_a sample_top_a
++           d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a vdd vss cap_dac
+Xbias       cmp_en_a nbias vdd vss                          bias
+Xcomparator vcm top nbias strobe_a cmp_a vdd vss            comparator
+
+* ---------------------------------------------------------------- controller to analog
+* buf_2 gives sub-ns edges into the switch drivers (driver delay table)
+Xb_sample     sample     vss vss vdd vdd sample_a     sky130_fd_sc_hd__buf_2
+Xb_sample_top sample_top vss vss vdd vdd sample_top_a sky130_fd_sc_hd__buf_2
+Xb_cmp_en     cmp_en     vss vss vdd vdd cmp_en_a     sky130_fd_sc_hd__buf_2
+Xb_strobe     strobe     vss vss vdd vdd strobe_a     sky130_fd_sc_hd__buf_2
+Xb_mux_sel    mux_sel    vss vss vdd vdd mux_sel_a    sky130_fd_sc_hd__buf_2
+Xb_d7         d7         vss vss vdd vdd d7_a         sky130_fd_sc_hd__buf_2
+Xb_d6         d6         vss vss vdd vdd d6_a         sky130_fd_sc_hd__buf_2
+Xb_d5         d5         vss vss vdd vdd d5_a         sky130_fd_sc_hd__buf_2
+Xb_d4         d4         vss vss vdd vdd d4_a         sky130_fd_sc_hd__buf_2
+Xb_d3         d3         vss vss vdd vdd d3_a         sky130_fd_sc_hd__buf_2
+Xb_d2         d2         vss vss vdd vdd d2_a         sky130_fd_sc_hd__buf_2
+Xb_d1         d1         vss vss vdd vdd d1_a         sky130_fd_sc_hd__buf_2
+Xb_d0         d0         vss vss vdd vdd d0_a         sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------- analog to controller
+Xb_cmp        cmp_a      vss vss vdd vdd cmp          sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------- pins to controller
+Xb_clk        clk        vss vss vdd vdd clk_c        sky130_fd_sc_hd__buf_2
+Xb_rst_n      rst_n      vss vss vdd vdd rst_n_c      sky130_fd_sc_hd__buf_1
+Xb_test       test       vss vss vdd vdd test_c       sky130_fd_sc_hd__buf_1
+Xb_test_ch    test_ch    vss vss vdd vdd test_ch_c    sky130_fd_sc_hd__buf_1
+Xb_por3       por3       vss vss vdd vdd por3_c       sky130_fd_sc_hd__buf_1
+Xb_por2       por2       vss vss vdd vdd por2_c       sky130_fd_sc_hd__buf_1
+Xb_por1       por1       vss vss vdd vdd por1_c       sky130_fd_sc_hd__buf_1
+Xb_por0       por0       vss vss vdd vdd por0_c       sky130_fd_sc_hd__buf_1
+Xb_bor1       bor1       vss vss vdd vdd bor1_c       sky130_fd_sc_hd__buf_1
+Xb_bor0       bor0       vss vss vdd vdd bor0_c       sky130_fd_sc_hd__buf_1
+Xb_deb4       deb4       vss vss vdd vdd deb4_c       sky130_fd_sc_hd__buf_1
+Xb_deb3       deb3       vss vss vdd vdd deb3_c       sky130_fd_sc_hd__buf_1
+Xb_deb2       deb2       vss vss vdd vdd deb2_c       sky130_fd_sc_hd__buf_1
+Xb_deb1       deb1       vss vss vdd vdd deb1_c       sky130_fd_sc_hd__buf_1
+Xb_deb0       deb0       vss vss vdd vdd deb0_c       sky130_fd_sc_hd__buf_1
+
+* ---------------------------------------------------------------- wire loads between blocks
+* values for about 100 um of metal 2 at 0.1 fF/um unless noted
+Cw_top      top       vss 10f
+Cw_vin_mux  vin       vss 10f
+Cw_nbias    nbias     vss 10f
+Cw_cmp      cmp_a     vss 5f
+Cw_vref     vref      vss 30f
+Cw_vcm      vcm       vss 30f
+Cw_strobe   strobe_a  vss 10f
+Cw_cmp_en   cmp_en_a  vss 10f
+Cw_sample   sample_a  vss 20f
+Cw_top_ctl  sample_top_a vss 10f
+Cw_mux_sel  mux_sel_a vss 10f
+Cw_d7       d7_a      vss 10f
+Cw_d6       d6_a      vss 10f
+Cw_d5       d5_a      vss 10f
+Cw_d4       d4_a      vss 10f
+Cw_d3       d3_a      vss 10f
+Cw_d2       d2_a      vss 10f
+Cw_d1       d1_a      vss 10f
+Cw_d0       d0_a      vss 10f
+.ends afe

@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------------------
+# conftest.py    puts the measurement modules on the path
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
