@@ -14,8 +14,10 @@ Rcm      vcm_s  vcm    100
 Vclk_src clk_s  0      pulse(0 {vdd} {tclk/2} 20n 20n {tclk/2-20n} {tclk})
 Rclk     clk_s  clk    1k
 
-* ---------------------------------------------------------------- reset pin, released at 100 us
-Vrst_src rst_s  0      pwl(0 0 100u 0 {100u+20n} {vdd})
+* ---------------------------------------------------------------- reset pin, released at 110 us
+* The release sits between clock edges, so cycle 0 of the first conversion
+* starts on the third rising edge after it, at 300 us.
+Vrst_src rst_s  0      pwl(0 0 110u 0 {110u+20n} {vdd})
 Rrst     rst_s  rst_n  1k
 
 * ---------------------------------------------------------------- cell, 10 Ohm

@@ -6,13 +6,14 @@ function: normal mode, whole circuit, POR 800 mV, BOR 910 mV, N = 2
 .include $ROOT/benches/ilitrip.inc
 
 * ---------------------------------------------------------------- cell steps
-* Levels sit at least 5 LSB from every threshold, and each step falls in a
-* potentiometer conversion, so no cell sample sees an edge.
+* Levels sit at least 5 LSB from every threshold. Conversion k starts at
+* 0.3 ms + 0.8 ms x k and even k are cell conversions, so each step falls
+* in the middle of a potentiometer conversion and no cell sample sees an edge.
 *   0.700 V  code 119  held in reset
 *   0.850 V  code 145  above POR 137, released, not armed
 *   0.980 V  code 167  above BOR 155, armed
 *   0.880 V  code 150  below BOR, asserted
-Vcell_src vcell_s 0 pwl(0 0.70 4.0m 0.70 4.01m 0.85 8.0m 0.85 8.01m 0.98 13.2m 0.98 13.21m 0.88)
+Vcell_src vcell_s 0 pwl(0 0.70 4.7m 0.70 4.71m 0.85 7.9m 0.85 7.91m 0.98 12.7m 0.98 12.71m 0.88)
 
 * ---------------------------------------------------------------- potentiometer, 200 kOhm on vref
 Vpot_sense vref vpot_top 0

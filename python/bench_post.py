@@ -60,7 +60,7 @@ def timing_errors(events, options, lines):
         if not options.test and after.channel == before.channel:
             errors += 1
             lines.append(f"error: mux did not toggle at {after.time * 1e3:.3f} ms")
-        if options.test and after.channel != options.test_channel and before is not events[0]:
+        if options.test and after.channel != options.test_channel:
             errors += 1
             lines.append(f"error: test mode left channel {options.test_channel} at {after.time * 1e3:.3f} ms")
     return errors

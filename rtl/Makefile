@@ -1,0 +1,75 @@
+# ---------------------------------------------------------------------------
+# Makefile    controller library, directed bench, lint and smoke run
+# ---------------------------------------------------------------------------
+
+# Every path is relative and lower case, because ngspice lowers the case of
+# some string parameters and vlnggen passes its arguments through ngspice.
+COSIM_DIR  := ../build/cosim
+BENCH_DIR  := ../build/rtl
+SMOKE_DIR  := ../build/cosim/smoke/spec/cosim_smoke/tt
+
+CTRL_SRC   := ilitrip_ctrl.sv
+COSIM_SRC  := ilitrip_cosim.sv
+BENCH_SRC  := tb_ilitrip_ctrl.sv
+LIBRARY    := $(COSIM_DIR)/ilitrip_cosim.so
+
+.PHONY: all cosim test lint synth smoke clean
+
+all: cosim test
+
+# ---------------------------------------------------------------------------
+# d_cosim library
+# ---------------------------------------------------------------------------
+# vlnggen names its library after the first argument that ends in .v, so the
+# wrapper is linked under that suffix to give ilitrip_cosim.so.
+cosim: $(LIBRARY)
+
+$(LIBRARY): $(CTRL_SRC) $(COSIM_SRC)
+	rm -rf $(COSIM_DIR)/ilitrip_cosim_obj_dir $(COSIM_DIR)/ilitrip_cosim.v $(LIBRARY)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/$(COSIM_SRC) $(COSIM_DIR)/ilitrip_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module ilitrip_cosim \
+	    ../../rtl/$(CTRL_SRC) ilitrip_cosim.v > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	test -f $(LIBRARY) || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Directed bench
+# ---------------------------------------------------------------------------
+# The last line of the log must report no failure, so a bench that stops
+# early or misses a check fails the target.
+test: $(BENCH_DIR)/tb_ilitrip_ctrl.vvp
+	cd $(BENCH_DIR) && vvp -n tb_ilitrip_ctrl.vvp | tee tb_ilitrip_ctrl.log
+	tail -n 1 $(BENCH_DIR)/tb_ilitrip_ctrl.log | grep -Eq '^logic directed: [0-9]+ passed, 0 failed$$'
+
+$(BENCH_DIR)/tb_ilitrip_ctrl.vvp: $(BENCH_SRC) $(CTRL_SRC)
+	mkdir -p $(BENCH_DIR)
+	iverilog -g2012 -Wall -o $@ $(BENCH_SRC) $(CTRL_SRC)
+
+# ---------------------------------------------------------------------------
+# Lint and synthesis read
+# ---------------------------------------------------------------------------
+lint:
+	verilator --lint-only -Wall --top-module ilitrip_cosim $(CTRL_SRC) $(COSIM_SRC)
+
+# A latch in the controller fails the target.
+synth:
+	mkdir -p $(BENCH_DIR)
+	yosys -q -l $(BENCH_DIR)/synth.log \
+	    -p "read_verilog -sv $(CTRL_SRC); synth -top ilitrip_ctrl; select -assert-none t:*latch* t:*LATCH*; stat"
+	grep -E '^ +[0-9]+ +(cells|[$$]_)' $(BENCH_DIR)/synth.log | tail -n 15
+
+# ---------------------------------------------------------------------------
+# Smoke run through d_cosim
+# ---------------------------------------------------------------------------
+# The run folder sits six levels below the project root, as a signoff run
+# folder does, so the library path in controller.inc holds here too.
+smoke: $(LIBRARY)
+	mkdir -p $(SMOKE_DIR)
+	cd $(SMOKE_DIR) && ngspice -b ../../../../../../benches/cosim_smoke.sp > smoke.log 2>&1 \
+	    || { cat smoke.log; exit 1; }
+	grep -E '^[a-z_0-9]+ = ' $(SMOKE_DIR)/smoke.log
+	grep -q '^smoke_failures = 0$$' $(SMOKE_DIR)/smoke.log
+
+clean:
+	rm -rf $(COSIM_DIR) $(BENCH_DIR)
