@@ -3,6 +3,10 @@
 * ---------------------------------------------------------------------------
 .param tclk = {1/15k}
 
+* KLU takes a fifth off the whole-circuit run time; no bench that includes
+* this file runs .noise, which KLU breaks
+.option klu
+
 * ---------------------------------------------------------------- supply and references
 Vdd      vdd    0      {vdd}
 Vref_src vref_s 0      {vref}

@@ -31,29 +31,29 @@ the row says so, and the item stands in ``signoff/pending``.
        release was compared with the POR code, asserted 70 mV above BOR, and
        cycled.
      - ``armed`` flag, cleared only by ``rst_n``, selects the BOR thresholds.
-     - Controller testbench cases ``r1_por_below_bor`` and
-       ``r1_por_above_bor``. The reference monitor's tests run the same
-       sequences.
+     - Controller testbench cases "R1 and R2 with POR below BOR" and
+       "R1 with POR above BOR" (N = 1 to 4). The reference monitor's tests
+       run the same sequences.
    * - R2
      - minor
      - No hysteresis at the BOR code, so codes alternating at the 908.2 mV
        transition toggled Soft_rst every 2N codes.
      - One code of hysteresis on each edge.
-     - Controller testbench case ``r2_no_toggle``.
+     - Controller testbench check "R2: codes 154 and 155 after a
+       brown-out".
    * - R3
      - minor
      - Two rules for reading the straps. A strap written after reset was
        ignored and the trip landed 5.3 LSB below the programmed BOR.
      - Straps registered at each EOC, thresholds derived from the registers.
-     - Controller testbench case ``r3_strap_change``.
+     - Controller testbench case "R3".
    * - R4
      - serious
      - Flip-flops could power up released and hold Soft_rst high for up to
        51 ms with the cell below POR.
      - ``soft_rst_n`` gated combinationally by ``rst_n``, the always-on
        power-good of ``vdd``.
-     - Controller testbench case ``r4_unknown_state`` with every flip-flop
-       unknown. The Icarus reset test of the logic comes with later work.
+     - Controller testbench checks "R4" with every flip-flop unknown. The Icarus reset test of the logic comes with later work.
    * - R5
      - minor
      - With a 30/70 clock bit 7 settled for 20 us and was decided wrongly
@@ -108,8 +108,8 @@ the row says so, and the item stands in ``signoff/pending``.
        code 156 and never came.
      - ``armed`` is set only while released, and only after N consecutive
        cell codes at or above the BOR code.
-     - Controller testbench cases ``s1_single_code`` and ``s1_power_up_911``,
-       and the reference monitor's tests.
+     - Controller testbench cases "debounce and S1 at 890 mV" and "S1 at
+       911 mV", and the reference monitor's tests.
    * - S2
      - serious
      - The first decision after ``rst_n`` used the strap registers' reset
@@ -118,5 +118,4 @@ the row says so, and the item stands in ``signoff/pending``.
        took 51 ms to assert again.
      - The first EOC after ``rst_n`` only loads the straps, with no count,
        release or arming decision.
-     - Controller testbench case ``s2_first_eoc``, and the reference
-       monitor's tests.
+     - Controller testbench case "S2", and the reference monitor's tests.

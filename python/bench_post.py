@@ -13,7 +13,7 @@ from events import conversion_events, read_waveforms, table, value_at  # noqa: E
 from measure import FULL_SCALE_CELL, FULL_SCALE_POT, MeasurementError, code_error, lsb, worst_code_error  # noqa: E402
 from monitor import Monitor, bor_code, por_code  # noqa: E402
 
-SAMPLE_TO_EOC = 8          # clock periods from the end of sampling to eoc
+SAMPLE_TO_EOC = 9          # clock periods from the settled sampling phase to eoc
 CODE_LIMIT = 2.0           # LSB, the dc_code_error row
 LEVEL_MATCH = 0.2e-3       # V, inputs closer than this are one level
 

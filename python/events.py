@@ -93,7 +93,7 @@ def conversion_events(columns, threshold=None):
 
 
 def table(events):
-    lines = ["    time_ms  channel  code  soft_rst_n  cnt_en"]
+    lines = ["    time_ms  channel   out  soft_rst_n  cnt_en"]
     for event in events:
         name = "pot " if event.channel else "cell"
         lines.append(f"{event.time * 1e3:11.3f}  {name:7s}  {event.code:4d}  {event.soft_rst_n:10d}  {event.cnt_en:6d}")

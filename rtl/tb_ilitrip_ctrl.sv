@@ -286,7 +286,7 @@ module tb_ilitrip_ctrl;
         check("R4: soft_rst_n low in reset", soft_rst_n === 1'b0, $sformatf("soft_rst_n %b", soft_rst_n));
 
         // ---------------------------------------------------------------
-        // Correction 1, the first EOC only loads the straps
+        // S2, the first EOC only loads the straps
         // ---------------------------------------------------------------
         // The strap registers reset to POR 700 mV and N = 1, so a decision
         // at the first EOC would release at once on code 129.
@@ -302,15 +302,15 @@ module tb_ilitrip_ctrl;
             ok &= (soft_rst_n === 1'b0) && (cnt_en === 1'b0);
             cell_code = (i % 2) ? code_of_mv(760.0) : 130;
         end
-        check("correction 1: held in reset", ok && releases == start_releases,
+        check("S2: held in reset", ok && releases == start_releases,
               $sformatf("soft_rst_n %b, cnt_en %b, %0d releases", soft_rst_n, cnt_en,
                         releases - start_releases));
-        check("correction 1: threshold loaded", dut.por_code == 8'd171,
+        check("S2: threshold loaded", dut.por_code == 8'd171,
               $sformatf("POR code %0d", dut.por_code));
-        end_case("correction 1");
+        end_case("S2");
 
         // ---------------------------------------------------------------
-        // Debounce of N = 4, then correction 2 at 890 mV
+        // Debounce of N = 4, then S1 at 890 mV
         // ---------------------------------------------------------------
         begin_case();
         set_straps(5, 1, 3, 1'b0, 1'b0);
@@ -333,14 +333,14 @@ module tb_ilitrip_ctrl;
         cell_codes(1);
         cell_code = 151;
         cell_codes(8);
-        check("correction 2: one code of 155 does not arm", dut.armed === 1'b0,
+        check("S1: one code of 155 does not arm", dut.armed === 1'b0,
               $sformatf("armed %b", dut.armed));
-        check("correction 2: stays released at 151", soft_rst_n === 1'b1 && asserts == start_asserts,
+        check("S1: stays released at 151", soft_rst_n === 1'b1 && asserts == start_asserts,
               $sformatf("soft_rst_n %b, %0d asserts", soft_rst_n, asserts - start_asserts));
-        end_case("debounce and correction 2 at 890 mV");
+        end_case("debounce and S1 at 890 mV");
 
         // ---------------------------------------------------------------
-        // Correction 2, power-up at a steady 911 mV
+        // S1, power-up at a steady 911 mV
         // ---------------------------------------------------------------
         begin_case();
         set_straps(5, 1, 3, 1'b0, 1'b0);
@@ -349,12 +349,12 @@ module tb_ilitrip_ctrl;
         start_releases = releases;
         start_asserts  = asserts;
         cell_codes(16);
-        check("correction 2: 911 mV releases", soft_rst_n === 1'b1 && releases == start_releases + 1,
+        check("S1: 911 mV releases", soft_rst_n === 1'b1 && releases == start_releases + 1,
               $sformatf("soft_rst_n %b, %0d releases", soft_rst_n, releases - start_releases));
-        check("correction 2: 911 mV stays released", asserts == start_asserts,
+        check("S1: 911 mV stays released", asserts == start_asserts,
               $sformatf("%0d asserts", asserts - start_asserts));
-        check("correction 2: 911 mV arms", dut.armed === 1'b1, $sformatf("armed %b", dut.armed));
-        end_case("correction 2 at 911 mV");
+        check("S1: 911 mV arms", dut.armed === 1'b1, $sformatf("armed %b", dut.armed));
+        end_case("S1 at 911 mV");
 
         // ---------------------------------------------------------------
         // R1 and R2, POR below BOR
