@@ -13,7 +13,7 @@ COSIM_SRC  := ilitrip_cosim.sv
 BENCH_SRC  := tb_ilitrip_ctrl.sv
 LIBRARY    := $(COSIM_DIR)/ilitrip_cosim.so
 
-.PHONY: all cosim test lint synth smoke clean
+.PHONY: all cosim test figure lint synth smoke clean
 
 all: cosim test
 
@@ -41,6 +41,13 @@ $(LIBRARY): $(CTRL_SRC) $(COSIM_SRC)
 test: $(BENCH_DIR)/tb_ilitrip_ctrl.vvp
 	cd $(BENCH_DIR) && vvp -n tb_ilitrip_ctrl.vvp | tee tb_ilitrip_ctrl.log
 	tail -n 1 $(BENCH_DIR)/tb_ilitrip_ctrl.log | grep -Eq '^logic directed: [0-9]+ passed, 0 failed$$'
+
+# The same run as a signoff figure. A log without its closing line fails.
+figure: $(BENCH_DIR)/tb_ilitrip_ctrl.vvp
+	cd $(BENCH_DIR) && vvp -n tb_ilitrip_ctrl.vvp > tb_figure.log
+	grep -v '^logic directed' $(BENCH_DIR)/tb_figure.log || true
+	sed -nE 's/^logic directed: [0-9]+ passed, ([0-9]+) failed$$/failures = \1/p' $(BENCH_DIR)/tb_figure.log \
+	    | grep . || { echo "no closing line in the directed bench log" >&2; exit 1; }
 
 $(BENCH_DIR)/tb_ilitrip_ctrl.vvp: $(BENCH_SRC) $(CTRL_SRC)
 	mkdir -p $(BENCH_DIR)

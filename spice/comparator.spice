@@ -9,7 +9,7 @@ XMtail1    tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.
 XMtail2    tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* 50 um2 each for 0.67 mV pair sigma, gm/ID 26 at 0.2 uA in weak inversion
+* 50 um2 each for 0.67 mV pair sigma, gm/ID 24 at 8 nA/um, 28 at ss_cold (nfet gm/ID table, L 2)
 XMinp      pre_n    inp      tail     vss  sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMinn      pre_p    inn      tail     vss  sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
