@@ -104,7 +104,7 @@ def dc_levels(columns, events, options, lines):
         lines.append(f"level {'pot ' if channel else 'cell'} {volts * 1e3:7.1f} mV  code {code:3d}  error {error:+.3f} LSB")
     if len(records) != options.levels:
         raise MeasurementError(f"{len(records)} DC levels with two codes, {options.levels} expected")
-    worst, index = worst_code_error(records)
+    worst, _ = worst_code_error(records)
     return worst
 
 
