@@ -53,7 +53,8 @@ the row says so, and the item stands in ``signoff/pending``.
        51 ms with the cell below POR.
      - ``soft_rst_n`` gated combinationally by ``rst_n``, the always-on
        power-good of ``vdd``.
-     - Controller testbench checks "R4" with every flip-flop unknown. The Icarus reset test of the logic comes with later work.
+     - Controller testbench checks "R4" with every flip-flop unknown.
+       The Icarus reset test of the logic comes with later work.
    * - R5
      - minor
      - With a 30/70 clock bit 7 settled for 20 us and was decided wrongly

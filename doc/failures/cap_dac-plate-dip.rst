@@ -2,7 +2,8 @@ Rising bottom plate dips below vss
 ==================================
 
 Seen
-  In a SAR-like code sequence (128, 64, 96, ...) at tt, plate 6 fell to -0.40 V when bit 7
+  In a SAR-like code sequence (128, 64, 96, ...) at tt, run on the schematic in a
+  scratch deck that is not kept in the repository, plate 6 fell to -0.40 V when bit 7
   was dropped and bit 6 tried, and the nfet of its input gate conducted, pulling vin to
   -0.2 V. At ss_cold the dip reached -0.47 V, and the 127 to 128 step of the dac_steps
   codes took plate 7 to -0.48 V.

@@ -2,7 +2,8 @@ Charge lost on the floating top node in transient
 =================================================
 
 Seen
-  The first run of dac_steps at tt with a 200 ns print step gave a 127 to 128 step of
+  The first run of dac_steps at tt (``signoff sim signoff/ilitrip.toml dac_steps
+  --corner tt``, schematic) with a 200 ns print step gave a 127 to 128 step of
   0.999 LSB, against 1.139 LSB with a 20 ns step and 1.145 LSB for the 7 to 8 step,
   though both steps must carry the same LSB-node error.
 

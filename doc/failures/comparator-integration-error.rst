@@ -2,7 +2,8 @@ Comparator offset bench follows the integration error
 =====================================================
 
 With the default trapezoidal integration and a 5 ns maximum step, the cmp_offset
-bench reported 2.76 mV of offset at tt without mismatch, and decisions near the
+bench (``signoff sim signoff/ilitrip.toml cmp_offset --corner tt --samples 0``,
+schematic) reported 2.76 mV of offset at tt without mismatch, and decisions near the
 trip changed with the time step. Waveforms showed steps of 4 ns taken across the
 strobe edge and the regeneration, with trapezoidal ringing on the latch nodes.
 

@@ -2,7 +2,8 @@ Comparator latch remembers its last decision
 ============================================
 
 The first comparator drove the NAND set-reset latch straight from the StrongARM
-latch nodes. The cmp_offset deck was run at tt with inn 20 mV to one side of
+latch nodes. A scratch copy of the cmp_offset deck, not kept in the repository,
+was run on the schematic at tt with inn 20 mV to one side of
 inp for the first strobe and stepped to the test input before the second. The
 trip moved to +1.12 mV or -1.12 mV, always towards the previous decision.
 

@@ -2,7 +2,8 @@ Reset release on a clock edge
 =============================
 
 Seen
-  A run of the controller with hd buffers on every pin gave its first EOC at
+  A scratch deck, not kept in the repository, ran the controller with hd
+  buffers on every pin (schematic transistors for the buffers) and gave its first EOC at
   0.967 ms at tt and ss_cold, but at 1.033 ms at ff_hot, one clock cycle later.
 
 Cause
