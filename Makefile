@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/ilitrip.sim.function/spec/function/tt
 
-.PHONY: setup cosim run test pytest logic signoff tables clean
+.PHONY: setup cosim layout layout-png run test pytest logic signoff mismatch trip-levels crossings tables clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -18,8 +18,18 @@ build/.setup: requirements.txt
 cosim: setup
 	$(MAKE) -C rtl cosim
 
+# ---------------------------------------------------------------- drawn array
+layout: build/gds/cap_dac.gds
+
+build/gds/cap_dac.gds: layout/cap_dac.py build/.setup
+	$(PYTHON) layout/cap_dac.py
+
+# rewrites the committed doc/cap_dac_layout.png
+layout-png: build/.setup
+	$(PYTHON) layout/cap_dac.py --png
+
 # ---------------------------------------------------------------- main run
-run: cosim
+run: cosim layout
 	signoff sim signoff/ilitrip.toml function --corner tt
 	$(PYTHON) python/bench_post.py events --file $(RUN_DIR)/function.txt
 
@@ -32,11 +42,35 @@ pytest: setup
 logic: setup
 	$(MAKE) -C rtl test
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# ---------------------------------------------------------------- records outside CI
+# divider ratio over 30 seeds, and the DC levels with a 40 % high clock phase
+mismatch: cosim layout
+	signoff sim runs/divider_mismatch.toml divider --corner tt --out build/mismatch/divider
+	signoff sim signoff/ilitrip.toml dc_levels --corner ss_cold --at clock_duty=0.4 --out build/mismatch/clock_duty
+
+# POR and BOR trip voltages at the locked corners, one process each
+trip-levels: cosim layout
+	$(PYTHON) python/trip_levels.py search --config runs/trip_levels.toml --corners tt,ss_cold,ff_hot --jobs 3
+
+# block benches at the crossing corners, all run even after a miss
+CROSSING_CORNERS := ff_hot_lowvdd,ss_cold_lowrc,ff_hot_highrc
+CROSSING_BENCHES := divider dac_steps hold_droop cmp_offset cmp_noise
+
+crossings: setup layout
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench"; \
+	    signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 3 --samples 0 \
+	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.log; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------- generated tables
 tables:

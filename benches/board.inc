@@ -2,6 +2,7 @@
 * board.inc    bench sources with their source impedances
 * ---------------------------------------------------------------------------
 .param tclk = {1/15k}
+.param clock_duty = 0.5
 
 * KLU takes a fifth off the whole-circuit run time; no bench that includes
 * this file runs .noise, which KLU breaks
@@ -15,7 +16,8 @@ Vcm_src  vcm_s  0      {vcm}
 Rcm      vcm_s  vcm    100
 
 * ---------------------------------------------------------------- clock, 1 kOhm with 20 ns edges
-Vclk_src clk_s  0      pulse(0 {vdd} {tclk/2} 20n 20n {tclk/2-20n} {tclk})
+* clock_duty is the high phase, measured at mid-swing
+Vclk_src clk_s  0      pulse(0 {vdd} {tclk/2} 20n 20n {clock_duty*tclk-20n} {tclk})
 Rclk     clk_s  clk    1k
 
 * ---------------------------------------------------------------- reset pin, released at 110 us

@@ -16,10 +16,10 @@
 .model logic_out  dac_bridge  out_low=0  out_high={vdd}  out_undef={vdd/2}
 +                             input_load=1f  t_rise=1n  t_fall=1n
 
-* The library path is relative to the run folder, which signoff places six
-* levels below the project root. It holds in any clone, and stays lower case
-* because ngspice lowers the case of some string parameters.
-.model ilitrip_cosim  d_cosim  simulation="../../../../../../build/cosim/ilitrip_cosim.so"  delay=1n
+* signoff sets ROOT to the tree being run, which in a fault run is the patched
+* copy, while the run folder lies outside it. The path after it stays lower
+* case because ngspice lowers the case of some string parameters.
+.model ilitrip_cosim  d_cosim  simulation="$ROOT/build/cosim/ilitrip_cosim.so"  delay=1n
 
 * ---------------------------------------------------------------------------
 * Inputs

@@ -44,9 +44,33 @@ Xd1_buf          d1_in          0 0 vdd vdd  d1          sky130_fd_sc_hd__buf_2
 Xd0_buf          d0_in          0 0 vdd vdd  d0          sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
+* Plate drivers
+* ---------------------------------------------------------------------------
+* The product's own drivers switch the gates. The array's configuration does
+* not list them, so the deck brings them in itself.
+.include $ROOT/spice/plate_driver.spice
+
+Xsample_inv      sample      0 0 vdd vdd  sample_b      sky130_fd_sc_hd__inv_2
+Xsample_top_inv  sample_top  0 0 vdd vdd  sample_top_b  sky130_fd_sc_hd__inv_1
+
+Xdrive7      d7 sample sample_b input7 input7_b reference7_b ground7 vdd 0 plate_driver
+Xdrive6      d6 sample sample_b input6 input6_b reference6_b ground6 vdd 0 plate_driver
+Xdrive5      d5 sample sample_b input5 input5_b reference5_b ground5 vdd 0 plate_driver
+Xdrive4      d4 sample sample_b input4 input4_b reference4_b ground4 vdd 0 plate_driver
+Xdrive3      d3 sample sample_b input3 input3_b reference3_b ground3 vdd 0 plate_driver
+Xdrive_dummy    sample sample_b input_dummy input_dummy_b ground_dummy vdd 0 plate_driver_dummy
+Xdrive2      d2 sample sample_b reference2_b ground2 vdd 0 plate_driver_lsb
+Xdrive1      d1 sample sample_b reference1_b ground1 vdd 0 plate_driver_lsb
+Xdrive0      d0 sample sample_b reference0_b ground0 vdd 0 plate_driver_lsb
+
+* ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xdac  vin vref vcm top sample sample_top d7 d6 d5 d4 d3 d2 d1 d0 vdd 0  cap_dac
+Xdac  vin vref vcm top lsb sample_top sample_top_b
++     input7 input7_b reference7_b ground7 input6 input6_b reference6_b ground6
++     input5 input5_b reference5_b ground5 input4 input4_b reference4_b ground4
++     input3 input3_b reference3_b ground3 input_dummy input_dummy_b ground_dummy
++     reference2_b ground2 reference1_b ground1 reference0_b ground0 vdd 0  cap_dac
 
 * Comparator gate load, an estimate of the preamplifier input pair
 Ccomparator_gate  top  0  20f
@@ -58,7 +82,7 @@ Ccomparator_gate  top  0  20f
 * Gear integration, because trapezoidal steps at the default tolerance lost
 * charge on the floating top node and read the 127 to 128 step 0.14 LSB low.
 option method=gear
-save v(top) v(xdac.lsb)
+save v(top) v(lsb)
 tran 200n 240u
 
 * top node 26.7 us into each slot
@@ -68,7 +92,7 @@ meas tran top_code8   find v(top) at=148.7u
 meas tran top_code127 find v(top) at=178.7u
 meas tran top_code128 find v(top) at=208.7u
 meas tran top_code255 find v(top) at=238.7u
-meas tran lsb_node_peak_v max v(xdac.lsb) from=62u to=240u
+meas tran lsb_node_peak_v max v(lsb) from=62u to=240u
 
 let lsb        = (top_code255 - top_code0) / 255
 let step_low   = (top_code8 - top_code7) / lsb

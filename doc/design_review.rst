@@ -5,8 +5,13 @@ Design review
 The plan was read by reviewers who had no part in it and who worked concrete
 cases through it. Findings R1 to R10 came from the first reading and were fixed
 in the plan before design work. Findings S1 and S2 came from a second reading
-of the reset monitor and were fixed in the controller. Each finding is kept
-below with its failing case, severity, fix, and the test or run that covers it.
+of the reset monitor and were fixed in the controller. Findings W1 to W5 came
+from a reading of the whole-chain netlists and a whole-chain run at ss_cold
+and ff_hot. Findings R11 to R20 came from a reading of the plan's changed parts
+(the split of the array from its drivers, the drawn array, the model, the
+planted faults, the controller's power and the trip-level search). Each finding
+is kept below with its failing case, severity, fix, and the test or run that
+covers it.
 
 1. Findings
 ===========
@@ -61,8 +66,9 @@ the row says so, and the item stands in ``signoff/pending``.
        within 0.55 LSB of code 128.
      - ``clk`` phases 40 to 60 %, every settling path sized for 0.01 LSB in
        26.7 us.
-     - One dc_levels run at ss_cold with a 40 % clock, outside CI. This run
-       comes with the corner work and has not been made yet.
+     - One dc_levels run at ss_cold with a 40 % clock, outside CI, by
+       ``make mismatch``: every level gave its code (0.136 LSB, as at 50 %).
+       The mismatch and clock-duty record gives the run.
    * - R6
      - serious
      - The trip budget counted quantization and left out mismatch. A 1.5 mV
@@ -98,8 +104,9 @@ the row says so, and the item stands in ``signoff/pending``.
      - Divider mismatch is a gain error that an offset trim cannot remove.
        Units of w = 0.35 um gave 0.37 LSB at 3 sigma at full scale.
      - Units of w = 0.69 um (gain sigma 0.026 %).
-     - A 30-seed run of the divider ratio, outside CI. This run comes with
-       the corner work and has not been made yet.
+     - A 30-seed run of the divider ratio, outside CI, by ``make mismatch``:
+       gain sigma 0.025 %, 0.039 LSB sigma of gain error at 910 mV, worst
+       sample 0.091 LSB. The mismatch and clock-duty record gives the run.
    * - S1
      - serious
      - POR 800 mV, BOR 910 mV, N = 4, cell at 890 mV, released and not armed.
@@ -120,3 +127,130 @@ the row says so, and the item stands in ``signoff/pending``.
      - The first EOC after ``rst_n`` only loads the straps, with no count,
        release or arming decision.
      - Controller testbench case "S2", and the reference monitor's tests.
+   * - W1
+     - minor
+     - The array leaf held its break-before-make gates and late-fall delays,
+       standard cells among them, so it could not be drawn as MOS and MIM
+       alone, and the same driver text stood eight times.
+     - The leaf keeps the 40 MIM units, the top-plate reset switches and the
+       bottom-plate switch transistors. The gates and the delay of each bit
+       are one subcircuit, ``plate_driver``, with variants for the LSB-side
+       bits and the dummy.
+     - Every bench at every corner after the split, in one ``signoff run
+       signoff/ilitrip.toml`` on the schematic array (the open rows
+       excepted). dc_code_error at ss_cold rose to 0.995 LSB there, from a
+       leak that ngspice's source stepping leaves behind. The failure note
+       on source stepping gives the cause and the option that removes it.
+   * - W2
+     - minor
+     - ``python/plots.py`` imports matplotlib, which the set-up did not
+       install, so the plot failed on a fresh machine.
+     - matplotlib and gdstk are in ``requirements.txt``.
+     - ``.ci/run`` on a clean clone installs them, and ``make layout`` in CI
+       imports gdstk.
+   * - W3
+     - minor
+     - At a code centre a right code reads under 0.5 LSB whatever its analog
+       error, so the dc_code_error figure of 0.139 LSB said only that every
+       level gave its code. Its potentiometer part (0.04 to 0.14 LSB) is
+       ``vref`` droop moving the input.
+     - The README says so beside the figure. The sub-LSB accuracy is the
+       trip-level search's.
+     - ``make trip-levels``, outside CI.
+   * - W4
+     - serious
+     - The co-simulation library was loaded by a path six folders up from the
+       run folder, which voids every whole-circuit fault run (R11).
+     - Loaded as ``$ROOT/build/cosim/ilitrip_cosim.so``.
+     - As R11.
+   * - W5
+     - serious
+     - At ss_cold the lsb node reaches 1.68 V with ``vdd`` at 1.62 V, and
+       plate 7 overshoots into the ``vref`` well of its reference pfet at the
+       start of cell sampling. The hold droop was not known.
+     - The hold_droop bench found 1.77 LSB at ff, 85 C and 1.62 V, from the
+       lsb reset pfet conducting into its well. The lsb node is now reset by
+       its nfet alone.
+     - hold_droop row (at most 0.1 LSB) at the locked corners in CI, and the
+       same bench at ``ff_hot_lowvdd`` by ``make crossings``.
+   * - R11
+     - serious
+     - A fault run simulates nine folders below the original root, so the
+       six-level relative library path fails to load there, the run is
+       voided, and a crash is no catch.
+     - The library is loaded as ``$ROOT/build/cosim/ilitrip_cosim.so``.
+     - One recorded fault run, outside CI, of the divider slip against
+       trip_3lsb from ``runs/divider_fault_trip.toml``. The controller loaded
+       in the patched copy at every corner and the fault was caught with
+       seven wrong events a corner, once the trip post printed its wrong
+       events as misses (the record of fault runs).
+   * - R12
+     - serious
+     - A swapped-MSB fault patched in the schematic alone cannot move the
+       weights of the extracted array that every bench simulates.
+     - The swap is patched in ``layout/cap_dac.py`` and
+       ``spice/cap_dac.spice`` alike and the layout rebuilt by the fault's
+       ``build``.
+     - ``fault.msb_swap`` against model_sndr, which comes with the model and
+       stands in ``signoff/pending``.
+   * - R13
+     - serious
+     - Capacitance from lsb to the top node sits beside the bridge and moves
+       each boundary step by -0.18 LSB per fF, against +0.025 LSB per fF to
+       fixed nodes.
+     - Two budgets: under 1 fF to top beyond the units' own plate-edge
+       coupling, and under 12 fF to fixed nodes. The bridge has vss dummies
+       on three sides and the MSB dummy on the fourth, and the lsb route is
+       under vss metal 4.
+     - dac_steps prints ``lsb_top_ff`` and ``lsb_fixed_ff`` from the
+       extracted netlist. dac_boundary_steps on the extracted array at every
+       corner in ``signoff/cap_dac.toml``.
+   * - R14
+     - serious
+     - Faults aimed at whole-circuit rows cost two waves of 14 ms runs and
+       push CI past 30 minutes.
+     - The divider slip is aimed at a short divider bench of the project's
+       own, and the layout slip at LVS.
+     - CI time printed by ``.ci/run``.
+   * - R15
+     - minor
+     - The estimated wire loads of the array are ideal capacitors, which LVS
+       refuses.
+     - Removed with the layout. Every bench simulates the extracted array.
+     - lvs of cap_dac.
+   * - R16
+     - minor
+     - signoff writes only each listed cell's own subcircuit, so unlisted
+       driver variants vanish from the netlists.
+     - Each variant of ``plate_driver`` is a listed cell in
+       ``signoff/ilitrip.toml``. ``signoff/cap_dac.toml`` lists cap_dac
+       alone, and its dac_steps deck includes the drivers itself.
+     - Every bench at every corner after the split (W1).
+   * - R17
+     - minor
+     - A 120 Hz tone at 1250 conversions per second is not coherent with the
+       record, and a Hann window reads 44.5 dB for an ideal quantizer.
+     - The 4-term Blackman-Harris window is kept, and the goal is stated
+       against its 48.6 dB.
+     - pytest of ``sndr_db`` on an ideal quantized 120 Hz record, which comes
+       with the model.
+   * - R18
+     - minor
+     - A layout fault aimed at the step row escapes when the wrong join lies
+       among bits 6 to 4 or 2 to 0.
+     - ``fault.bottom_plate`` is aimed at LVS, and ``lsb`` is labelled in the
+       top cell.
+     - ``fault.bottom_plate`` in ``signoff/cap_dac.toml``, caught by lvs.
+   * - R19
+     - minor
+     - A power bench that needs the routed controller netlist races the flow
+       when benches run side by side.
+     - The flow is built by ``make`` before ``signoff run``.
+     - The power row with the controller's part, which comes with the flow.
+   * - R20
+     - minor
+     - A 3-sigma trip error from the model cannot agree with a transistor
+       search without mismatch.
+     - The model's nominal trip voltages are compared with the transistor
+       search, and the 3-sigma figure is the model's alone.
+     - The comparison in the datasheet, which comes with the model.

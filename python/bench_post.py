@@ -42,7 +42,7 @@ def reset_errors(columns, events, options, lines):
         expected = int(monitor.step(ideal_code(volts, event.channel), event.channel))
         if expected != event.soft_rst_n:
             errors += 1
-            lines.append(f"error: soft_rst_n {event.soft_rst_n} at {event.time * 1e3:.3f} ms, "
+            lines.append(f"miss: soft_rst_n {event.soft_rst_n} at {event.time * 1e3:.3f} ms, "
                          f"expected {expected} ({'pot' if event.channel else 'cell'} {volts * 1e3:.1f} mV)")
     return errors
 
@@ -51,18 +51,18 @@ def timing_errors(events, options, lines):
     errors = 0
     if len(events) < options.min_events:
         errors += options.min_events - len(events)
-        lines.append(f"error: {len(events)} conversions, at least {options.min_events} expected")
+        lines.append(f"miss: {len(events)} conversions, at least {options.min_events} expected")
     for before, after in zip(events, events[1:]):
         spacing = (after.time - before.time) / before.period
         if abs(spacing - 12) > 0.1:
             errors += 1
-            lines.append(f"error: eoc spacing {spacing:.2f} periods at {after.time * 1e3:.3f} ms")
+            lines.append(f"miss: eoc spacing {spacing:.2f} periods at {after.time * 1e3:.3f} ms")
         if not options.test and after.channel == before.channel:
             errors += 1
-            lines.append(f"error: mux did not toggle at {after.time * 1e3:.3f} ms")
+            lines.append(f"miss: mux did not toggle at {after.time * 1e3:.3f} ms")
         if options.test and after.channel != options.test_channel:
             errors += 1
-            lines.append(f"error: test mode left channel {options.test_channel} at {after.time * 1e3:.3f} ms")
+            lines.append(f"miss: test mode left channel {options.test_channel} at {after.time * 1e3:.3f} ms")
     return errors
 
 
@@ -75,7 +75,7 @@ def volume_errors(columns, events, lines):
         error = code_error(event.code, volts, lsb(FULL_SCALE_POT))
         if abs(error) > CODE_LIMIT:
             errors += 1
-            lines.append(f"error: volume code {event.code} at {volts * 1e3:.1f} mV is {error:+.2f} LSB")
+            lines.append(f"miss: volume code {event.code} at {volts * 1e3:.1f} mV is {error:+.2f} LSB")
     return errors
 
 

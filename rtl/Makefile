@@ -69,11 +69,13 @@ synth:
 # ---------------------------------------------------------------------------
 # Smoke run through d_cosim
 # ---------------------------------------------------------------------------
-# The run folder sits six levels below the project root, as a signoff run
-# folder does, so the library path in controller.inc holds here too.
+# signoff puts the tree's root in place of $$ROOT, and so does this target, in
+# copies of the deck and of controller.inc.
 smoke: $(LIBRARY)
 	mkdir -p $(SMOKE_DIR)
-	cd $(SMOKE_DIR) && ngspice -b ../../../../../../benches/cosim_smoke.sp > smoke.log 2>&1 \
+	sed 's|$$ROOT|$(abspath ..)|g' ../benches/controller.inc > $(SMOKE_DIR)/controller.inc
+	cp ../benches/cosim_smoke.sp $(SMOKE_DIR)/cosim_smoke.sp
+	cd $(SMOKE_DIR) && ngspice -b cosim_smoke.sp > smoke.log 2>&1 \
 	    || { cat smoke.log; exit 1; }
 	grep -E '^[a-z_0-9]+ = ' $(SMOKE_DIR)/smoke.log
 	grep -q '^smoke_failures = 0$$' $(SMOKE_DIR)/smoke.log

@@ -11,10 +11,28 @@
 * ---------------------------------------------------------------- signal path
 Xdivider    vcell tap vss                                   divider
 Xmux        tap vpot mux_sel_a vin vdd vss                  input_mux
-Xdac        vin vref vcm top sample_a sample_top_a
-+           d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a vdd vss cap_dac
+Xdac        vin vref vcm top lsb sample_top_a sample_top_b
++           input7 input7_b reference7_b ground7 input6 input6_b reference6_b ground6
++           input5 input5_b reference5_b ground5 input4 input4_b reference4_b ground4
++           input3 input3_b reference3_b ground3 input_dummy input_dummy_b ground_dummy
++           reference2_b ground2 reference1_b ground1 reference0_b ground0 vdd vss cap_dac
 Xbias       cmp_en_a nbias vdd vss                          bias
 Xcomparator vcm top nbias strobe_a cmp_a vdd vss            comparator
+
+* ---------------------------------------------------------------- plate drivers
+Xdrive7     d7_a sample_a sample_b input7 input7_b reference7_b ground7 vdd vss plate_driver
+Xdrive6     d6_a sample_a sample_b input6 input6_b reference6_b ground6 vdd vss plate_driver
+Xdrive5     d5_a sample_a sample_b input5 input5_b reference5_b ground5 vdd vss plate_driver
+Xdrive4     d4_a sample_a sample_b input4 input4_b reference4_b ground4 vdd vss plate_driver
+Xdrive3     d3_a sample_a sample_b input3 input3_b reference3_b ground3 vdd vss plate_driver
+Xdrive_dummy     sample_a sample_b input_dummy input_dummy_b ground_dummy vdd vss plate_driver_dummy
+Xdrive2     d2_a sample_a sample_b reference2_b ground2 vdd vss plate_driver_lsb
+Xdrive1     d1_a sample_a sample_b reference1_b ground1 vdd vss plate_driver_lsb
+Xdrive0     d0_a sample_a sample_b reference0_b ground0 vdd vss plate_driver_lsb
+
+* inv_2 for sample_b, which drives all nine plate drivers
+Xsample_inv     sample_a     vss vss vdd vdd sample_b     sky130_fd_sc_hd__inv_2
+Xsample_top_inv sample_top_a vss vss vdd vdd sample_top_b sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- controller to analog
 * buf_2 gives sub-ns edges into the switch drivers (driver delay table)
@@ -73,4 +91,36 @@ Cw_d3       d3_a      vss 10f
 Cw_d2       d2_a      vss 10f
 Cw_d1       d1_a      vss 10f
 Cw_d0       d0_a      vss 10f
+Cw_sample_b sample_b  vss 20f
+Cw_top_b    sample_top_b vss 10f
+* plate driver to switch gate, about 50 um of metal 1 each
+Cw_input7         input7         vss 5f
+Cw_input7_b       input7_b       vss 5f
+Cw_reference7_b   reference7_b   vss 5f
+Cw_ground7        ground7        vss 5f
+Cw_input6         input6         vss 5f
+Cw_input6_b       input6_b       vss 5f
+Cw_reference6_b   reference6_b   vss 5f
+Cw_ground6        ground6        vss 5f
+Cw_input5         input5         vss 5f
+Cw_input5_b       input5_b       vss 5f
+Cw_reference5_b   reference5_b   vss 5f
+Cw_ground5        ground5        vss 5f
+Cw_input4         input4         vss 5f
+Cw_input4_b       input4_b       vss 5f
+Cw_reference4_b   reference4_b   vss 5f
+Cw_ground4        ground4        vss 5f
+Cw_input3         input3         vss 5f
+Cw_input3_b       input3_b       vss 5f
+Cw_reference3_b   reference3_b   vss 5f
+Cw_ground3        ground3        vss 5f
+Cw_input_dummy    input_dummy    vss 5f
+Cw_input_dummy_b  input_dummy_b  vss 5f
+Cw_ground_dummy   ground_dummy   vss 5f
+Cw_reference2_b   reference2_b   vss 5f
+Cw_ground2        ground2        vss 5f
+Cw_reference1_b   reference1_b   vss 5f
+Cw_ground1        ground1        vss 5f
+Cw_reference0_b   reference0_b   vss 5f
+Cw_ground0        ground0        vss 5f
 .ends afe
