@@ -285,7 +285,8 @@ to 0.070 LSB and the boundary step error 0.118 to 0.162 LSB over the three
 locked and the three crossing corners. The change is now in the
 schematic and the drawn array, and the failure note "LSB node leaks through
 its reset pfet above vdd" records it. The table of section 3 is the run after
-the change.
+the change. The project's row hold_droop_low_supply (at most 0.1 LSB at ff_hot
+with the supply at 1.62 V) keeps the case in CI.
 
 Before the change, the whole circuit still met its rows at ff_hot_lowvdd
 (``signoff sim runs/crossings.toml dc_levels --corner ff_hot_lowvdd`` and
@@ -295,8 +296,8 @@ cell 1397.5 mV as 239, potentiometer 51.0 mV as 15), so the leak cost more than
 half an LSB at codes whose last trials lift lsb near the supply. That run found
 its operating point by gmin stepping, so the leak of source stepping described
 in the failure note "Source stepping leaves a leak on every node" does not
-enter it. The trip bench gave no error. After the change, on the extracted array, the same two runs at
-ff_hot_lowvdd gave 0.135 LSB with every code centre right, and no trip error.
+enter it. The trip bench gave no error. After the change, on the extracted array, the
+same two runs at ff_hot_lowvdd gave 0.135 LSB with every code centre right, and no trip error.
 The trip-level search of the Trip levels document, run at this corner on the
 same array, puts POR at 801.12 mV (+0.19 LSB) and BOR at 906.59 mV
 (-0.58 LSB).
@@ -313,5 +314,5 @@ the bias diode. The operating points of the cmp_noise deck give a load drop of
 gain ratio of 0.78. At ss_cold_lowrc the drop is lower still (0.471 V), but
 gm/ID at -20 C is larger. The crossing of low supply and heat is therefore the
 gain's worst case, not ss_cold as the budget assumes. The margin is 8 %. It is
-not a miss, and a row on the gain at ff_hot with a 1.62 V supply would keep the
-case in CI.
+not a miss. The project's row preamp_gain (at least 10, at every locked corner
+with the supply at 1.62 and 1.98 V) keeps the case in CI.
