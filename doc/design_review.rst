@@ -171,8 +171,10 @@ the row says so, and the item stands in ``signoff/pending``.
      - The hold_droop bench found 1.77 LSB at ff, 85 C and 1.62 V, from the
        lsb reset pfet conducting into its well. The lsb node is now reset by
        its nfet alone.
-     - hold_droop row (at most 0.1 LSB) at the locked corners in CI, and the
-       same bench at ``ff_hot_lowvdd`` by ``make crossings``.
+     - hold_droop row (at most 0.1 LSB, 0.063 LSB at ff_hot) at the locked
+       corners, and hold_droop_low_supply at ff, 85 C and 1.62 V (0.066 LSB),
+       both in CI. The crossing corners record gives the case before the
+       fix.
    * - R11
      - serious
      - A fault run simulates nine folders below the original root, so the
@@ -203,15 +205,17 @@ the row says so, and the item stands in ``signoff/pending``.
        on three sides and the MSB dummy on the fourth, and the lsb route is
        under vss metal 4.
      - dac_steps prints ``lsb_top_ff`` and ``lsb_fixed_ff`` from the
-       extracted netlist. dac_boundary_steps on the extracted array at every
-       corner in ``signoff/cap_dac.toml``.
+       extracted netlist (0.0003 fF and 3.27 fF in the CI run), and
+       dac_boundary_steps on the extracted array at every corner in
+       ``signoff/cap_dac.toml`` (0.102 LSB at worst, ff_hot).
    * - R14
      - serious
      - Faults aimed at whole-circuit rows cost two waves of 14 ms runs and
        push CI past 30 minutes.
      - The divider slip is aimed at a short divider bench of the project's
        own, and the layout slip at LVS.
-     - CI time printed by ``.ci/run``.
+     - CI time printed by ``.ci/run``: ``make test`` took 503 s, and the
+       whole run 8 min 29 s on 8 cores.
    * - R15
      - minor
      - The estimated wire loads of the array are ideal capacitors, which LVS
@@ -240,7 +244,8 @@ the row says so, and the item stands in ``signoff/pending``.
        among bits 6 to 4 or 2 to 0.
      - ``fault.bottom_plate`` is aimed at LVS, and ``lsb`` is labelled in the
        top cell.
-     - ``fault.bottom_plate`` in ``signoff/cap_dac.toml``, caught by lvs.
+     - ``fault.bottom_plate`` in ``signoff/cap_dac.toml``, caught by lvs in
+       CI.
    * - R19
      - minor
      - A power bench that needs the routed controller netlist races the flow

@@ -102,9 +102,9 @@ array.
 
 The same command was run once before the drawn array entered the sign-off
 configuration, on the schematic of cap_dac with its estimated wire loads and a
-transmission gate resetting lsb. Its figures are given below for comparison. That run came before the check on
-source stepping, and only the log of its last run at each corner was kept,
-which shows none.
+transmission gate resetting lsb. Its figures are given below for comparison.
+That run came before the check on source stepping, and only the log of its
+last run at each corner was kept, which shows none.
 
 .. list-table::
    :header-rows: 1

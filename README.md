@@ -39,59 +39,109 @@ The signal path and the controller are shown below.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the
-circuits in this revision, in which `signoff run signoff/ilitrip.toml` simulated
-the schematic transistors (with junction areas and estimated wire loads) at
-the three locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R
-and C) and ff_hot (1.98 V, 85 C, low R and C). No layout has been drawn yet,
-so no figure is from an extracted netlist, and the model does not exist yet.
+Every figure in the first table comes from one run of `.ci/run` on a clean
+clone of this revision, in which `signoff run signoff/cap_dac.toml` and
+`signoff run signoff/ilitrip.toml` simulated the three locked corners: tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
+85 C, low R and C). In every bench cap_dac is its drawn layout, extracted by
+Magic (capacitance only), and every other block is its schematic with
+junction areas. signoff labels such a mixed run "met on the schematic". The
+model does not exist yet.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical, normal-mode errors | 0 | 0 | tt | schematic |
-| function_corners, normal-mode errors | 0 | 0 at every corner | | schematic |
-| trip_3lsb, test-mode trip errors at POR and BOR +-3 LSB | 0 | 0 at every corner | | schematic |
-| dc_code_error, eight DC levels | at most 2 LSB | 0.139 LSB | tt | schematic |
+| function_typical, normal-mode errors | 0 | 0 | tt | extracted array, other blocks schematic |
+| function_corners, normal-mode errors | 0 | 0 at every corner | | extracted array, other blocks schematic |
+| trip_3lsb, test-mode trip errors at POR and BOR +-3 LSB | 0 | 0 at every corner | | extracted array, other blocks schematic |
+| dc_code_error, eight DC levels (see the note below) | at most 2 LSB | 0.137 LSB | ff_hot | extracted array, other blocks schematic |
 | cmp_offset_sigma, 30 fixed-seed samples | at most 1.5 mV | 0.691 mV | tt | schematic |
-| dac_boundary_steps, codes 7 to 8 and 127 to 128 | at most 0.5 LSB | 0.171 LSB | ff_hot | schematic, the row is judged on the extracted array once it is drawn |
+| dac_boundary_steps, codes 7 to 8 and 127 to 128 | at most 0.5 LSB | 0.087, 0.075 and 0.102 LSB at tt, ss_cold and ff_hot | ff_hot | extracted array (`signoff/cap_dac.toml`) |
 | cmp_noise (stretch), from .noise | at most 300 uV | 173 uV | ff_hot | schematic, estimate |
-| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.47 uW | tt | schematic, controller not included |
-| power_low (stretch) | at most 6 uW | 1.47 uW | tt | schematic, controller not included |
+| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.47 uW | tt | extracted array, other blocks schematic, controller not included |
+| power_low (stretch) | at most 6 uW | 1.47 uW | tt | as power |
+| divider_gain (the project's own row) | at most 0.75 LSB | 0.0006 LSB | ff_hot | schematic |
+| hold_droop (the project's own row), code 127 held for one conversion | at most 0.1 LSB | 0.063 LSB | ff_hot | extracted array, drivers schematic |
+| hold_droop_low_supply (the project's own row), ff, 85 C, 1.62 V | at most 0.1 LSB | 0.066 LSB | | as hold_droop |
+| preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.78 | ff_hot at 1.62 V | schematic |
 | logic_directed_cases (the project's own row) | 0 | 0 of 46 checks failed | | RTL in Icarus |
 | model_sndr, model_agreement, logic_bench, logic_reset, logic_route, logic_slack | | not built | | listed in `signoff/pending` |
 
-The same run printed the first two figures below without a row of their own.
-The decision times come from `signoff sim signoff/ilitrip.toml cmp_offset
---corner C --samples 0`, one run at each corner without mismatch.
+At a code centre a right code reads under 0.5 LSB whatever its analog error,
+so the dc_code_error figure says only that all eight levels gave their codes.
+Its potentiometer part (0.04 to 0.14 LSB) is the droop of `vref` under the
+potentiometer's 4.5 uA, which moves the input. The converter's accuracy below
+one LSB is measured by the trip-level search below.
+
+The trip voltages come from one run of `make trip-levels` on the same
+circuits (extracted array, lsb reset by its nfet alone), outside CI, without
+mismatch. The error is from the programmed 800 and 910 mV, with the rounding
+to the threshold codes 137 and 155 included (+0.47 and -0.31 LSB), and the goal
+is 1.5 LSB at the worst corner.
+
+| Corner | POR trip | POR error | BOR trip | BOR error |
+|---|---|---|---|---|
+| tt | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB |
+| ss_cold | 801.42 mV | +0.24 LSB | 906.88 mV | -0.53 LSB |
+| ff_hot | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB |
+
+The same CI run printed the figures below without a row of their own. The
+decision times come from `signoff sim signoff/ilitrip.toml cmp_offset
+--corner C --samples 0`, one run at each corner without mismatch, made before
+the array was drawn.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| preamplifier gain (cmp_noise bench) | 13.7 | 13.2 | 13.8 |
-| DAC step 7 to 8, in LSB of the endpoint fit (dac_steps bench) | 1.145 | 1.124 | 1.171 |
+| preamplifier gain at the corner's supply (cmp_noise bench) | 13.7 | 13.2 | 13.8 |
+| DAC step 7 to 8, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.070 | 1.060 | 1.083 |
+| DAC step 127 to 128, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.087 | 1.075 | 1.102 |
 | comparator decision time (cmp_offset deck, no mismatch) | 0.65 ns | 3.6 ns | 0.43 ns |
 
-The power figure counts every current from `vdd`, `vcell`, `vref` and `vcm`
-over two conversions at tt: 0.82 uW from `vdd`, 0.65 uW from the cell through
-the divider, and under 1 nW from `vref` and `vcm`. The potentiometer's own
-4.5 uA from `vref` is the board's and is printed apart. The controller is
-co-simulated as logic that draws no supply current, so its power is not in
-the figure yet.
+In the same run `signoff run signoff/cap_dac.toml` ended in SIGNOFF PASS:
+DRC clean in Magic and KLayout, LVS matched by netgen, the boundary-step row
+met at every corner, and the planted fault `bottom_plate` (a bit-7 unit joined
+to the bit-6 plate) caught by LVS. `signoff run signoff/ilitrip.toml` ended in
+SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and caught its
+planted fault `divider_ratio` (four units below the tap) by divider_gain.
 
-Run times were measured on this machine (8 cores). The 20 ms whole-circuit
-transient (function bench) took 7.0 and 7.3 minutes on one thread alone at
-ss_cold and ff_hot, and 8.4 to 9.1 minutes at each corner inside the CI run,
-where seven other simulations shared the machine. A comparator mismatch sample
-took at most 13 s. `make test` took 739 s in all, within the 30-minute aim.
+The drawn array takes 6075 um2 (`cap_dac.area_um2` of the same run). Its
+extraction puts 3.27 fF from the lsb node to fixed nodes, against a budget of
+12 fF, and 1.96 fF from lsb to the top node. Of the latter, 1.96 fF is the
+plate-edge coupling that every LSB-side unit carries to its own bottom plate
+in equal measure, so it scales all LSB-side weights alike. What remains beyond
+it, 0.0003 fF against a budget of 1 fF, is the coupling that moves the
+boundary steps. The dac_steps bench prints all three figures
+(`lsb_fixed_ff`, `lsb_top_total_ff`, `lsb_top_ff`). The MSB-side units sit in
+a common-centroid grid inside a ring of vss-tied dummies, and the bridge and
+the LSB-side units form one group at the centre, as the picture below shows
+(`make layout-png`).
+
+![cap_dac layout](doc/cap_dac_layout.png)
+
+The power figure counts every current from `vdd`, `vcell`, `vref` and `vcm`
+over two conversions at tt: about 0.82 uW from `vdd` and 0.65 uW from the
+cell through the divider. The potentiometer's own 4.5 uA from `vref` is the
+board's and is printed apart. The controller is co-simulated as logic that
+draws no supply current, so its power is not in the figure yet.
+
+`make test` took 503 s in that CI run and the whole `.ci/run` 8 min 29 s on
+this machine's 8 cores, within the 30-minute aim. The 20 ms whole-circuit
+transient (function bench) takes about 7 minutes on one thread.
 
 The circuit has no feedback amplifier, and its only bias is fed from a
 resistor, so no stability or start-up run applies yet.
 
-The plot below is the normal-mode run of `make run` (function bench, tt,
-schematic). The cell steps through POR and BOR, Soft_rst is released after two
-cell codes above 800 mV and asserted after two codes below 910 mV once armed,
-and the potentiometer reads code 153 at 0.54 V.
+The plot below is the normal-mode run of `make run` (function bench, tt),
+made before the array was drawn, with the schematic array. The cell steps
+through POR and BOR, Soft_rst is released after two cell codes above 800 mV
+and asserted after two codes below 910 mV once armed, and the potentiometer
+reads code 153 at 0.54 V.
 
 ![function bench at tt](doc/function_tt.png)
+
+The records outside CI are in `doc/`: the trip levels, the crossing corners
+(every block met its row there, the closest being hold droop at 0.066 LSB and
+preamplifier gain at 10.78, both at ff, 85 C and 1.62 V), the mismatch and
+clock-duty runs, and the whole-circuit fault run.
 
 ## 3. Commands
 
@@ -106,17 +156,33 @@ make test    # pytest, the controller testbench, and signoff run on each configu
 
 `make run` takes about seven minutes on one core. `make test` is what CI runs
 (`.ci/run`), and it prints the open items of `signoff/pending` at the end.
-`make tables` makes the sizing tables in `python/tables/` again, and
-`make -C rtl smoke` runs the controller alone in ngspice.
+Both build the drawn array into `build/gds/cap_dac.gds` first (`make layout`).
+
+The records outside CI have targets of their own, listed below.
+
+| Target | Run | Record |
+|---|---|---|
+| `make trip-levels` | POR and BOR trip voltages at the three locked corners, by a binary search of held cell levels on the whole circuit, about 8 minutes a corner on one thread each | `doc/trip_levels.rst` |
+| `make crossings` | each block's shortest bench at three crossing corners of `runs/crossings.toml` | `doc/crossings.rst` |
+| `make mismatch` | divider ratio over 30 fixed seeds, and dc_levels at ss_cold with a 40 % high clock phase | `doc/mismatch.rst` |
+| `make layout-png` | the picture of the drawn array, `doc/cap_dac_layout.png` | |
+| `make tables` | the sizing tables in `python/tables/` | |
+| `make -C rtl smoke` | the controller alone in ngspice | |
+
+The whole-circuit fault run of the divider slip against trip_3lsb
+(`signoff run runs/divider_fault_trip.toml --only spec,faults -j 1`, about
+30 minutes) is recorded in `doc/fault_runs.rst`.
 
 ## 4. Tools
 
 The project needs these tools on the path: `signoff` (the project's sign-off
-command), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog,
-Python 3 with NumPy and pytest, and the SKY130 kit under `$PDK_ROOT`. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`, which holds
-every row not met yet and every part not built yet, with its reason.
+command, which runs Magic, netgen and KLayout on the drawn array), ngspice 45
+with XSPICE and `vlnggen`, Magic (the kit's device generator), Verilator,
+Icarus Verilog, Python 3 with NumPy, gdstk, matplotlib and pytest, and the
+SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which holds every row not met yet and every
+part not built yet, with its reason.
 
 ## 5. Repository
 
@@ -136,21 +202,29 @@ The folders are laid out as below.
 
 ## 6. Known weak points
 
-These were seen in block runs and are carried into the corner and mismatch
+These were seen in block and whole-circuit runs and are carried into the model
 work.
 
+- The converter steps into each threshold code about 0.25 LSB below the ideal
+  transition at every corner (the trip-level search), and the top node stands
+  0.36 to 0.69 mV short of its ideal margin at the bit-0 decision in a steady
+  whole-circuit probe at ss_cold. The same shift is there in the netlist before
+  the drivers were split out. Its source has not been traced.
+- The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
+  supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
+  The row preamp_gain holds the margin of 8 % in CI.
 - The input switches of the array kick `vin` down by 0.17 V at tt and up to
   0.40 V at ff_hot when sampling ends. The kick comes after the top plates
   have opened, so the code is not affected, but the off channel's mux switch
   can conduct for a moment. This was seen with a 2 MOhm source in the
   dac_steps deck and has not yet been measured inside the front end.
-- The LSB node of the array reaches 1.72 V, 0.1 V above `vdd` at ss_cold, so
-  the drain of its reset pfet is slightly forward-biased. The ss_cold step
-  figure shows no effect.
 - The comparator's offset bench needs Gear integration with a tight
   `trtol`, because the default step control read a false offset of 2.8 mV
   across the regeneration. The whole-circuit benches use the defaults and KLU.
-  Their trip and code-error figures agree with the block figures, but the
-  trip levels keep only 2.5 LSB of margin.
-- The co-simulation library is loaded by a path relative to the run folder,
-  which signoff places six levels below the project root.
+- ngspice 45 leaves the 1e-12 S of source stepping on every node through the
+  transient, which drains the floating top and lsb nodes. Both configurations
+  set `srcsteps=0`, so no run finds its operating point that way.
+- At ss_cold plate 7 overshoots to 1.13 V at the start of cell sampling, 0.23 V
+  into the `vref` well of its reference pfet. The plate is driven by its input
+  gate then, so no charge is lost at hold (the hold_droop rows), but the
+  junction injects into the well for a moment.
