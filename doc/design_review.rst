@@ -90,8 +90,9 @@ the row says so, and the item stands in ``signoff/pending``.
        metal 4 at ff_hot (0.28 LSB against 0.2 LSB allowed).
      - LSB side and bridge as one compact group at the centre, 0.3 LSB
        carried.
-     - dac_steps on the extracted array at every corner. The drawn array
-       comes with later work. The schematic figure is printed meanwhile.
+     - dac_boundary_steps on the extracted array at every corner in
+       ``signoff/cap_dac.toml`` (0.102 LSB at worst, ff_hot, in the CI run),
+       with the lsb-node capacitance printed by dac_steps (R13).
    * - R9
      - minor
      - ``vref`` droop from the potentiometer was hidden in the settling line,

@@ -9,18 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from events import conversion_events, read_waveforms, table, value_at  # noqa: E402
+from events import conversion_events, read_waveforms, sampled_input, table  # noqa: E402
 from measure import FULL_SCALE_CELL, FULL_SCALE_POT, MeasurementError, code_error, lsb, worst_code_error  # noqa: E402
 from monitor import Monitor, bor_code, por_code  # noqa: E402
 
-SAMPLE_TO_EOC = 9          # clock periods from the settled sampling phase to eoc
 CODE_LIMIT = 2.0           # LSB, the dc_code_error row
 LEVEL_MATCH = 0.2e-3       # V, inputs closer than this are one level
-
-
-def sampled_input(columns, event):
-    name = "vpot" if event.channel else "vcell"
-    return value_at(columns, name, event.time - SAMPLE_TO_EOC * event.period)
 
 
 def full_scale(channel):

@@ -10,6 +10,7 @@ from measure import MeasurementError
 
 BUS = [f"o{bit}" for bit in range(7, -1, -1)]
 REQUIRED = ["time", "eoc", "vc_bat_mux", "soft_rst_n"] + BUS
+SAMPLE_TO_EOC = 9          # clock periods from the settled sampling phase to eoc
 
 
 @dataclass
@@ -48,6 +49,12 @@ def read_waveforms(path):
 
 def value_at(columns, name, when):
     return float(np.interp(when, columns["time"], columns[name]))
+
+
+def sampled_input(columns, event):
+    """Pin voltage of the event's channel late in its sampling phase."""
+    name = "vpot" if event.channel else "vcell"
+    return value_at(columns, name, event.time - SAMPLE_TO_EOC * event.period)
 
 
 def logic_at(columns, name, when, threshold):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from events import conversion_events, read_waveforms, value_at  # noqa: E402
+from events import conversion_events, read_waveforms, sampled_input  # noqa: E402
 from measure import FULL_SCALE_CELL, MeasurementError, lsb  # noqa: E402
 from monitor import bor_code, por_code  # noqa: E402
 
@@ -25,7 +25,6 @@ BOR_SELECT, BOR_MV = 1, 910.0
 RESOLUTION = 0.05          # LSB, final bracket width
 MAX_RUNS = 8               # simulations per corner, up to 100 s each on one thread
 GOAL = 1.5                 # LSB, worst trip error
-SAMPLE_TO_EOC = 9          # clock periods from the settled sampling phase to eoc
 LEVEL_CHECK = 0.1e-3       # V, pin against the requested level
 FIGURE = re.compile(r"\b(\w+)=(-?[0-9.eE+-]+)")
 
@@ -114,7 +113,7 @@ def run_codes(path):
         raise MeasurementError(f"{len(events)} conversions, 4 expected")
     if any(event.channel != 0 for event in events):
         raise MeasurementError("a conversion left the cell channel in test mode")
-    sampled = [value_at(columns, "vcell", event.time - SAMPLE_TO_EOC * event.period) for event in events]
+    sampled = [sampled_input(columns, event) for event in events]
     return {
         "por_code": events[1].code,
         "por_volts": sampled[1],

@@ -32,6 +32,7 @@ Xdrive0     d0_a sample_a sample_b reference0_b ground0 vdd vss plate_driver_lsb
 
 * inv_2 for sample_b, which drives all nine plate drivers
 Xsample_inv     sample_a     vss vss vdd vdd sample_b     sky130_fd_sc_hd__inv_2
+* inv_1 for sample_top_b, which drives the one top reset pfet
 Xsample_top_inv sample_top_a vss vss vdd vdd sample_top_b sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- controller to analog

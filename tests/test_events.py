@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from events import BUS, conversion_events, read_waveforms
+from events import BUS, SAMPLE_TO_EOC, conversion_events, read_waveforms, sampled_input
 from measure import MeasurementError
 
 PERIOD = 66.67e-6
@@ -92,3 +92,14 @@ def test_eoc_that_never_rises_fails(tmp_path):
     rows[:, 1] = 0.0
     with pytest.raises(MeasurementError, match="eoc"):
         conversion_events(read_waveforms(write(tmp_path / "w.txt", rows.tolist())))
+
+
+def test_sampled_input_reads_the_channel_in_its_sampling_phase(tmp_path):
+    path = write(tmp_path / "w.txt", record([(0, 1, 0), (1, 2, 0)]))
+    columns = read_waveforms(path)
+    # pin ramps, so a wrong channel or a wrong number of periods reads a different value
+    columns["vcell"] = 1.0 + columns["time"]
+    columns["vpot"] = 2.0 + 3 * columns["time"]
+    cell, pot = conversion_events(columns)
+    assert sampled_input(columns, cell) == pytest.approx(1.0 + cell.time - SAMPLE_TO_EOC * cell.period, abs=1e-9)
+    assert sampled_input(columns, pot) == pytest.approx(2.0 + 3 * (pot.time - SAMPLE_TO_EOC * pot.period), abs=1e-9)

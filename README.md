@@ -31,7 +31,7 @@ The signal path and the controller are shown below.
 | divider | `spice/divider.spice` | five res_high_po units of 600 kOhm (2 above the tap, 3 below), 5 pF nfet decap on the tap |
 | input_mux | `spice/input_mux.spice` | two transmission gates and a select inverter |
 | cap_dac | `spice/cap_dac.spice`, `layout/cap_dac.py` | 40 MIM units of 34 fF, bridge-split 16 8 4 2 1 + dummy / bridge 1 / 4 2 1, top-plate reset switches, bottom-plate switch transistors; drawn, and extracted in every bench |
-| plate_driver | `spice/plate_driver.spice` | break-before-make gates and late fall of one bottom plate, with variants for the LSB side and the dummy |
+| plate_driver | `spice/plate_driver.spice` | break-before-make gates of one bottom plate, with variants for the LSB side and the dummy, and the late fall that the bit drivers share |
 | comparator | `spice/comparator.spice` | resistively loaded nMOS preamplifier, StrongARM latch, set-reset latch |
 | bias | `spice/bias.spice` | res_high_po reference into a diode nfet, mirrored to the preamplifier tail, gated by `cmp_en` |
 | front end | `spice/afe.spice` | the blocks above with their sky130_fd_sc_hd interface cells and wire loads |
@@ -194,7 +194,7 @@ The folders are laid out as below.
 | `layout/` | the drawing script of the cap_dac array |
 | `runs/` | configurations of the runs outside CI (trip levels, crossing corners, mismatch, a whole-circuit fault run) |
 | `rtl/` | controller, co-simulation wrapper, directed testbench and their Makefile |
-| `benches/` | ngspice decks named after their benches, board sources and the whole-IP netlist |
+| `benches/` | ngspice decks named after their benches, board sources, the array with its drivers (`array.inc`) and the whole-IP netlist |
 | `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, sizing tables and plots |
 | `tests/` | pytest cases of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | `ilitrip.toml` (whole IP), `cap_dac.toml` (drawn array), the copied locked limits and `pending` |
