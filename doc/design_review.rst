@@ -215,8 +215,8 @@ the row says so, and the item stands in ``signoff/pending``.
        push CI past 30 minutes.
      - The divider slip is aimed at a short divider bench of the project's
        own, and the layout slip at LVS.
-     - CI time printed by ``.ci/run``: ``make test`` took 503 s, and the
-       whole run 8 min 29 s on 8 cores.
+     - CI time printed by ``.ci/run``: ``make test`` took 463 s, and the
+       whole run 7 min 47 s on 8 cores.
    * - R15
      - minor
      - The estimated wire loads of the array are ideal capacitors, which LVS

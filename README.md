@@ -123,7 +123,7 @@ cell through the divider. The potentiometer's own 4.5 uA from `vref` is the
 board's and is printed apart. The controller is co-simulated as logic that
 draws no supply current, so its power is not in the figure yet.
 
-`make test` took 503 s in that CI run and the whole `.ci/run` 8 min 29 s on
+`make test` took 463 s in that CI run and the whole `.ci/run` 7 min 47 s on
 this machine's 8 cores, within the 30-minute aim. The 20 ms whole-circuit
 transient (function bench) takes about 7 minutes on one thread.
 
