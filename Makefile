@@ -5,7 +5,8 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/ilitrip.sim.function/spec/function/tt
 
-.PHONY: setup cosim layout layout-png run test pytest logic signoff mismatch trip-levels crossings tables clean
+.PHONY: setup cosim layout layout-png flow run test pytest logic signoff mismatch trip-levels crossings \
+        transfer trip-sigma record-plots tables clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -28,6 +29,20 @@ build/gds/cap_dac.gds: layout/cap_dac.py build/.setup
 layout-png: build/.setup
 	$(PYTHON) layout/cap_dac.py --png
 
+# ---------------------------------------------------------------- controller flow
+# routed through the stock OpenROAD flow, then its gate-level power for the
+# power bench
+FLOW_INPUTS := rtl/ilitrip_ctrl.sv flow/flow.py flow/config.mk flow/constraint.sdc \
+               flow/post_cts.tcl flow/tie_padding.tcl flow/extract.tcl
+
+flow: build/flow/controller_power.inc
+
+build/flow/.routed: $(FLOW_INPUTS)
+	$(PYTHON) flow/flow.py route
+
+build/flow/controller_power.inc: build/flow/.routed flow/power_tb.sv flow/power.tcl $(wildcard model/*.sv)
+	$(PYTHON) flow/flow.py power
+
 # ---------------------------------------------------------------- main run
 run: cosim layout
 	signoff sim signoff/ilitrip.toml function --corner tt
@@ -42,7 +57,7 @@ pytest: setup
 logic: setup
 	$(MAKE) -C rtl test
 
-signoff: cosim layout
+signoff: cosim layout flow
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -71,6 +86,18 @@ crossings: setup layout
 	    cat build/crossings/$$bench.log; \
 	done; \
 	exit $$status
+
+# transfer curve with INL and DNL, and trip error over mismatch at 3 sigma,
+# from the model with each corner's block parameters
+transfer: setup layout
+	$(PYTHON) python/model_records.py transfer --jobs 3
+
+trip-sigma: setup layout
+	$(PYTHON) python/model_records.py trips --jobs 6 --samples 200
+
+# rewrites the committed model plots in doc/ from the two records above
+record-plots: setup
+	$(PYTHON) python/plots.py records --folder doc
 
 # ---------------------------------------------------------------- generated tables
 tables:

@@ -5,6 +5,9 @@ power: whole circuit at 1.8 V, cell at 1.4 V, two conversions after settling
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/ilitrip.inc
 
+* controller's gate-level power, written by make flow
+.include $ROOT/build/flow/controller_power.inc
+
 Vcell_src vcell_s 0 1.4
 
 * ---------------------------------------------------------------- potentiometer, 200 kOhm on vref
@@ -42,13 +45,17 @@ let cell_uw = 1e6 * a_cell
 let ref_uw  = 1e6 * a_ref
 let cm_uw   = 1e6 * a_cm
 let pot_ua  = 1e6 * a_pot
-let total   = vdd_uw + cell_uw + ref_uw + cm_uw
+let analog  = vdd_uw + cell_uw + ref_uw + cm_uw
+let total   = analog + controller_uw
 echo "vdd_uw = $&vdd_uw"
 echo "cell_uw = $&cell_uw"
 echo "vref_uw = $&ref_uw"
 echo "vcm_uw = $&cm_uw"
 echo "potentiometer_ua = $&pot_ua"
+echo "analog_uw = $&analog"
+echo "controller_uw = $&controller_uw"
 echo "total_uw = $&total"
-echo "note: total_uw leaves out the controller, whose co-simulated logic draws no supply current"
+echo "note: analog_uw counts the transistors of this run, in which the co-simulated controller draws no supply current"
+echo "note: controller_uw is the routed controller's power from OpenSTA at tt_025C_1v80 with extracted parasitics and the switching activity of an Icarus gate-level run of the same two conversions around the real-number model, made by make flow"
 .endc
 .end

@@ -9,15 +9,15 @@ of the reset monitor and were fixed in the controller. Findings W1 to W5 came
 from a reading of the whole-chain netlists and a whole-chain run at ss_cold
 and ff_hot. Findings R11 to R20 came from a reading of the plan's changed parts
 (the split of the array from its drivers, the drawn array, the model, the
-planted faults, the controller's power and the trip-level search). Each finding
-is kept below with its failing case, severity, fix, and the test or run that
-covers it.
+planted faults, the controller's power and the trip-level search). Findings
+M1 to M5 came from building and running the model, the logic testbenches and
+the controller's flow. Each finding is kept below with its failing case,
+severity, fix, and the test or run that covers it.
 
 1. Findings
 ===========
 
-The table lists every finding. Where the covering run belongs to later work,
-the row says so, and the item stands in ``signoff/pending``.
+The table lists every finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +58,10 @@ the row says so, and the item stands in ``signoff/pending``.
        51 ms with the cell below POR.
      - ``soft_rst_n`` gated combinationally by ``rst_n``, the always-on
        power-good of ``vdd``.
-     - Controller testbench checks "R4" with every flip-flop unknown.
-       The Icarus reset test of the logic comes with later work.
+     - Controller testbench checks "R4" with every flip-flop unknown, and
+       the logic_reset row: Icarus starts every flip-flop unknown, and
+       ``soft_rst_n`` is 0 from the first instant of ``rst_n`` low
+       (0 unknown outputs in CI).
    * - R5
      - minor
      - With a 30/70 clock bit 7 settled for 20 us and was decided wrongly
@@ -74,8 +76,10 @@ the row says so, and the item stands in ``signoff/pending``.
      - The trip budget counted quantization and left out mismatch. A 1.5 mV
        3-sigma comparator offset gave a trip error of 2.88 to 3.41 LSB.
      - Trip budget rewritten, comparator offset target 1.0 mV.
-     - cmp_offset bench (30 seeds) against the 1.0 mV target, and the trip
-       error at 3 sigma from the model. The model comes with later work.
+     - cmp_offset bench (30 seeds), 0.691 mV against the 1.0 mV target, and
+       the trip error at 3 sigma from the model over 200 mismatch samples
+       (``make trip-sigma``): 1.26 LSB at worst, BOR at ff_hot. The
+       datasheet gives the run.
    * - R7
      - serious
      - With 1 x 0.15 um latch devices the StrongARM alone referred 3.2 mV
@@ -98,8 +102,9 @@ the row says so, and the item stands in ``signoff/pending``.
      - ``vref`` droop from the potentiometer was hidden in the settling line,
        and the 1.40 V level sat 0.07 LSB from a code edge.
      - Droop booked as a gain term, DC levels moved to code centres.
-     - dc_levels bench at every corner. The model agreement row comes with
-       later work.
+     - dc_levels bench at every corner, and the model_agreement row
+       (model_vs_transistor bench, the droop among the model's parameters):
+       no code difference at any corner in CI.
    * - R10
      - minor
      - Divider mismatch is a gain error that an offset trim cannot remove.
@@ -194,8 +199,9 @@ the row says so, and the item stands in ``signoff/pending``.
      - The swap is patched in ``layout/cap_dac.py`` and
        ``spice/cap_dac.spice`` alike and the layout rebuilt by the fault's
        ``build``.
-     - ``fault.msb_swap`` against model_sndr, which comes with the model and
-       stands in ``signoff/pending``.
+     - ``fault.msb_swap`` against model_sndr in ``signoff/ilitrip.toml``.
+       LVS matched the patched layout, bit 7 was extracted at 64.0 units and
+       bit 6 at 128.0, and model_sndr fell to 9.97 dB at tt.
    * - R13
      - serious
      - Capacitance from lsb to the top node sits beside the bridge and moves
@@ -237,8 +243,8 @@ the row says so, and the item stands in ``signoff/pending``.
        record, and a Hann window reads 44.5 dB for an ideal quantizer.
      - The 4-term Blackman-Harris window is kept, and the goal is stated
        against its 48.6 dB.
-     - pytest of ``sndr_db`` on an ideal quantized 120 Hz record, which comes
-       with the model.
+     - pytest of ``sndr_db`` on the ideal quantized 120 Hz record
+       (48.61 dB), and the model_sndr row at every corner in CI.
    * - R18
      - minor
      - A layout fault aimed at the step row escapes when the wrong join lies
@@ -252,11 +258,57 @@ the row says so, and the item stands in ``signoff/pending``.
      - A power bench that needs the routed controller netlist races the flow
        when benches run side by side.
      - The flow is built by ``make`` before ``signoff run``.
-     - The power row with the controller's part, which comes with the flow.
+     - ``make test`` runs ``make flow`` before ``signoff run``, and the
+       power bench prints ``analog_uw`` and ``controller_uw`` apart
+       (1.47 and 0.096 uW in CI).
    * - R20
      - minor
      - A 3-sigma trip error from the model cannot agree with a transistor
        search without mismatch.
      - The model's nominal trip voltages are compared with the transistor
        search, and the 3-sigma figure is the model's alone.
-     - The comparison in the datasheet, which comes with the model.
+     - ``make trip-sigma`` prints the model's nominal trips beside the
+       transistor search of ``make trip-levels``. They differ by at most
+       0.33 mV (0.056 LSB). The datasheet, section 5, gives the table.
+   * - M1
+     - minor
+     - The 120 Hz record repeats every 125 codes, so its quantization error is
+       not white. An ideal quantizer reads 48.61 dB at zero input offset but
+       up to 49.78 dB with an offset of a fraction of an LSB, and the model at
+       its corner parameters read 0.6 to 0.8 dB above the 48.61 dB.
+     - None in the circuit. The datasheet gives the ideal range beside the
+       model's figure, and the loss is read against it.
+     - model_sndr at every corner in CI (49.24 dB at worst), and the pytest
+       case of the ideal record.
+   * - M2
+     - minor
+     - Both trips stood about 0.24 LSB below the ideal transition at every
+       corner, with no traced source.
+     - Traced by the model's block parameters at code 137 and tt: bit weights
+       0.04 % short of binary (-0.08 LSB), ``vref`` droop under the
+       potentiometer's current (-0.07 LSB) and the top node's offset after
+       its switch opens (-0.09 LSB). The shift lies within the trip budget.
+     - The trip comparison of ``make trip-sigma`` (within 0.056 LSB of the
+       transistor search) and model_agreement in CI.
+   * - M3
+     - minor
+     - The debounce count was restarted when ``armed`` changed, but the code
+       that sets ``armed`` is at or above the BOR code and never counts toward
+       an assert. Removing the restart changed no check of either testbench.
+     - The restart was removed from the controller.
+     - logic_bench and logic_directed_cases in CI, and the fault
+       ``debounce_early`` (caught by logic_bench with 21 failed checks).
+   * - M4
+     - minor
+     - The plan pulses ``data_en`` seven cycles after ``out`` changes, while the
+       controller pulses it after every load of ``out``, a repeated code
+       included, which is what the DSP needs to see a fresh sample.
+     - The datasheet states the controller's behaviour.
+     - logic_bench checks ``data_en`` against its reference after every load.
+   * - M5
+     - minor
+     - Before repair, the first stage of the reset synchroniser missed removal
+       by 0.40 ns at the fast corner, and with a hold margin of 0.1 ns the
+       routed hold slack was only 0.095 ns.
+     - The flow repairs hold with a margin of 0.2 ns.
+     - logic_slack in CI (0.192 ns, hold at the fast corner).

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plots.py    datasheet plots from bench waveforms
+# plots.py    datasheet plots from bench waveforms and model records
 # ---------------------------------------------------------------------------
 import argparse
+import json
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import matplotlib
 
@@ -14,6 +17,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from events import conversion_events, read_waveforms  # noqa: E402
+from measure import FULL_SCALE_CELL, blackman_harris, sndr_db  # noqa: E402
+from model_bench import CODES, SAMPLE_RATE, SKIP, parse_record, sine_codes  # noqa: E402
+
+RECORDS = Path(__file__).resolve().parents[1] / "build" / "records"
+CORNER_NAMES = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.62 V, -20 C", "ff_hot": "ff, 1.98 V, 85 C"}
 
 
 def function_plot(source, target, title):
@@ -45,13 +53,93 @@ def function_plot(source, target, title):
     figure.savefig(target)
 
 
+# ---------------------------------------------------------------------------
+# model records
+# ---------------------------------------------------------------------------
+def linearity_plot(transfer, target):
+    figure, (dnl, inl) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100)
+    for corner, curve in transfer.items():
+        codes = np.arange(1, 256)
+        dnl.plot(codes[:-1] + 0.5, curve["dnl"], linewidth=0.8, label=CORNER_NAMES.get(corner, corner))
+        inl.plot(codes, curve["inl"], linewidth=0.8)
+    dnl.set_ylabel("DNL (LSB)")
+    dnl.legend(loc="upper right", fontsize=7)
+    inl.set_ylabel("INL, endpoint (LSB)")
+    inl.set_xlabel("code")
+    inl.set_xlim(0, 256)
+    figure.suptitle("Cell channel transfer curve, model with block parameters, noise off", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def spectrum_plot(corner, target):
+    log = RECORDS / "parameters" / "spec" / "model_sndr" / corner / "model" / "model.log"
+    codes = sine_codes(parse_record(log.read_text()))
+    window = blackman_harris(codes.size)
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+    full_scale = (np.abs(np.fft.rfft(128 * np.sin(2 * np.pi * 12 * np.arange(CODES) / CODES) * window)) ** 2).max()
+    level = 10 * np.log10(np.maximum(power / full_scale, 1e-15))
+    frequency = np.arange(power.size) * SAMPLE_RATE / codes.size
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axis.plot(frequency[1:], level[1:], linewidth=0.6, color="tab:blue")
+    axis.set_xlim(0, SAMPLE_RATE / 2)
+    axis.set_ylim(-130, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS")
+    axis.set_title(f"120 Hz, 1.4 V p-p at the cell pin, {CODES} codes, 4-term Blackman-Harris\n"
+                   f"model at {corner}: SNDR {sndr_db(codes):.2f} dB", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def trip_plot(trips, target):
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
+    for axis, name, title in zip(axes, ("por", "bor"), ("POR 800 mV", "BOR 910 mV")):
+        for position, (corner, trip) in enumerate(trips.items()):
+            mean, sigma, _ = trip["spread"][name]
+            axis.errorbar(position, mean, yerr=3 * sigma, fmt="none", ecolor="tab:blue", capsize=4,
+                          label="model, mean +- 3 sigma" if position == 0 else None)
+            axis.plot(position, trip["nominal_error_lsb"][name], "o", color="tab:blue",
+                      label="model, no mismatch" if position == 0 else None)
+            if "search_mv" in trip:
+                error = (trip["search_mv"][name] - {"por": 800.0, "bor": 910.0}[name]) / (FULL_SCALE_CELL / 256 * 1e3)
+                axis.plot(position, error, "x", color="tab:red", markersize=8,
+                          label="transistors, extracted array" if position == 0 else None)
+        for limit in (-3, 3):
+            axis.axhline(limit, color="grey", linestyle=":", linewidth=1)
+        axis.set_xticks(range(len(trips)), list(trips))
+        axis.set_title(title, fontsize=9)
+    axes[0].set_ylabel("trip error (LSB)")
+    axes[0].legend(loc="lower left", fontsize=6)
+    figure.suptitle("Trip error per corner, limit 3 LSB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def records_plots(folder, spectrum_corner):
+    transfer = json.loads((RECORDS / "transfer.json").read_text())["transfer"]
+    trips = json.loads((RECORDS / "trips.json").read_text())["trips"]
+    linearity_plot(transfer, Path(folder) / "model_linearity.png")
+    spectrum_plot(spectrum_corner, Path(folder) / "model_spectrum.png")
+    trip_plot(trips, Path(folder) / "trip_error.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("waveforms")
-    parser.add_argument("target")
-    parser.add_argument("--title", default="Normal mode, whole circuit, schematic, tt")
+    commands = parser.add_subparsers(dest="plot", required=True)
+    function = commands.add_parser("function")
+    function.add_argument("waveforms")
+    function.add_argument("target")
+    function.add_argument("--title", default="Normal mode, whole circuit, schematic, tt")
+    records = commands.add_parser("records")
+    records.add_argument("--folder", default="doc")
+    records.add_argument("--spectrum-corner", default="ss_cold")
     options = parser.parse_args()
-    function_plot(options.waveforms, options.target, options.title)
+    if options.plot == "function":
+        function_plot(options.waveforms, options.target, options.title)
+    else:
+        records_plots(options.folder, options.spectrum_corner)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile    controller library, directed bench, lint and smoke run
+# Makefile    controller library, logic benches, lint and smoke run
 # ---------------------------------------------------------------------------
 
 # Every path is relative and lower case, because ngspice lowers the case of
@@ -11,9 +11,13 @@ SMOKE_DIR  := ../build/cosim/smoke/spec/cosim_smoke/tt
 CTRL_SRC   := ilitrip_ctrl.sv
 COSIM_SRC  := ilitrip_cosim.sv
 BENCH_SRC  := tb_ilitrip_ctrl.sv
+LOGIC_SRC  := tb_logic_bench.sv
+RESET_SRC  := tb_logic_reset.sv
+MODEL_DIR  := ../model
+MODEL_SRC  := $(MODEL_DIR)/ilitrip_afe.sv $(MODEL_DIR)/ilitrip_model.sv
 LIBRARY    := $(COSIM_DIR)/ilitrip_cosim.so
 
-.PHONY: all cosim test figure lint synth smoke clean
+.PHONY: all cosim test figure bench-figure reset-figure lint synth smoke clean
 
 all: cosim test
 
@@ -49,9 +53,30 @@ figure: $(BENCH_DIR)/tb_ilitrip_ctrl.vvp
 	sed -nE 's/^logic directed: [0-9]+ passed, ([0-9]+) failed$$/failures = \1/p' $(BENCH_DIR)/tb_figure.log \
 	    | grep . || { echo "no closing line in the directed bench log" >&2; exit 1; }
 
-$(BENCH_DIR)/tb_ilitrip_ctrl.vvp: $(BENCH_SRC) $(CTRL_SRC)
+$(BENCH_DIR)/tb_ilitrip_ctrl.vvp: $(BENCH_SRC) $(CTRL_SRC) tb_straps.svh
 	mkdir -p $(BENCH_DIR)
 	iverilog -g2012 -Wall -o $@ $(BENCH_SRC) $(CTRL_SRC)
+
+# ---------------------------------------------------------------------------
+# Bench around the model, and reset test
+# ---------------------------------------------------------------------------
+# Both are compiled at every run, so that a patched controller is never
+# judged by an older build. A log that does not end on its figure fails.
+bench-figure:
+	mkdir -p $(BENCH_DIR)
+	iverilog -g2012 -Wall -o $(BENCH_DIR)/tb_logic_bench.vvp $(LOGIC_SRC) $(MODEL_SRC) $(CTRL_SRC)
+	cd $(BENCH_DIR) && vvp -n tb_logic_bench.vvp > tb_logic_bench.log
+	grep -v '^failures = ' $(BENCH_DIR)/tb_logic_bench.log || true
+	tail -n 1 $(BENCH_DIR)/tb_logic_bench.log | grep -E '^failures = [0-9]+$$' \
+	    || { echo "no closing line in the logic bench log" >&2; exit 1; }
+
+reset-figure:
+	mkdir -p $(BENCH_DIR)
+	iverilog -g2012 -Wall -o $(BENCH_DIR)/tb_logic_reset.vvp $(RESET_SRC) $(CTRL_SRC)
+	cd $(BENCH_DIR) && vvp -n tb_logic_reset.vvp > tb_logic_reset.log
+	grep -v '^unknown_outputs = ' $(BENCH_DIR)/tb_logic_reset.log || true
+	tail -n 1 $(BENCH_DIR)/tb_logic_reset.log | grep -E '^unknown_outputs = [0-9]+$$' \
+	    || { echo "no closing line in the reset test log" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Lint and synthesis read

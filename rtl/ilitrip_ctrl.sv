@@ -185,7 +185,6 @@ module ilitrip_ctrl (
     logic [4:0] count, count_next;
     logic [4:0] arm_count, arm_count_next;
     logic [4:0] count_limit;
-    logic [4:0] count_base;
     logic [7:0] bor_above;
     logic [7:0] release_code;
     logic [7:0] assert_code;
@@ -204,7 +203,6 @@ module ilitrip_ctrl (
         arm_count_next = arm_count;
         release_code   = por_code;
         assert_code    = por_code - 8'd1;
-        count_base     = count;
         toward         = 1'b0;
 
         // A change of test mode clears both counts, and the code that ends
@@ -232,17 +230,17 @@ module ilitrip_ctrl (
                 assert_code  = bor_code;
             end
 
-            // Debounce count, restarted by a change of armed
-            count_base = (armed_next != armed) ? 5'd0 : count;
-            toward     = released ? (decided < assert_code) : (decided >= release_code);
+            // Debounce count. The code that sets armed is at or above the
+            // BOR code, so it never counts toward an assert.
+            toward = released ? (decided < assert_code) : (decided >= release_code);
 
             if (!toward) begin
                 count_next = 5'd0;
-            end else if (count_base >= count_limit) begin
+            end else if (count >= count_limit) begin
                 count_next    = 5'd0;
                 released_next = !released;
             end else begin
-                count_next = count_base + 5'd1;
+                count_next = count + 5'd1;
             end
         end
     end

@@ -209,23 +209,7 @@ module tb_ilitrip_ctrl;
               $sformatf("%0d output mismatches", monitor_errors - case_errors));
     endtask
 
-    task automatic set_straps(int por, int bor, int count, bit mode, bit channel);
-        por_sel  = 4'(por);
-        bor_sel  = 2'(bor);
-        debounce = 5'(count);
-        test     = mode;
-        test_ch  = channel;
-    endtask
-
-    // Reset for three cycles, released after a falling edge
-    task automatic reset_controller();
-        @(negedge clk);
-        #STRAP_DELAY;
-        rst_n = 1'b0;
-        repeat (3) @(negedge clk);
-        #STRAP_DELAY;
-        rst_n = 1'b1;
-    endtask
+    `include "tb_straps.svh"
 
     task automatic next_eoc();
         @(posedge eoc);

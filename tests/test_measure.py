@@ -94,3 +94,13 @@ def test_noncoherent_tone_with_window():
 def test_bad_records_fail(record):
     with pytest.raises(MeasurementError):
         sndr_db(record)
+
+
+def test_ideal_quantizer_of_model_sndr_record():
+    # 120 Hz at 1250 samples/s repeats every 125 samples, so the quantization
+    # error is periodic and the reading depends on the phase. This record
+    # starts at phase zero.
+    times = np.arange(4096) / 1250.0
+    volts = 0.75 + 0.7 * np.sin(2 * np.pi * 120.0 * times)
+    codes = np.clip(np.floor(volts / 1.5 * 256), 0, 255)
+    assert sndr_db(codes) == pytest.approx(48.6, abs=0.2)

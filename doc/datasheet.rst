@@ -1,0 +1,650 @@
+==================================
+ilitrip cell-voltage supervisor IP
+==================================
+
+ilitrip watches a zinc-air cell (0.7 to 1.4 V) and a volume potentiometer
+with one 8-bit SAR converter on SKY130, and raises the SoC's power-on and
+brown-out reset from the cell codes. Each end of conversion toggles the input
+mux, so one converter and one comparator serve both channels. The cell enters
+through a res_high_po divider of gain 0.6, so its full scale is 1.5 V and
+1 LSB is 5.86 mV at the ``vcell`` pin. The potentiometer is biased from
+``vref`` on the board and enters directly, so its codes are ratiometric. The
+converter is a bridge-split charge-redistribution DAC (16 8 4 2 1 units and a
+dummy on the MSB side, a 1-unit bridge, 4 2 1 units on the LSB side) with a
+resistively loaded preamplifier and a StrongARM latch. A SystemVerilog
+controller runs the conversion, the threshold compare, the debounce and the
+test mode.
+
+Every figure below names the run that made it and its source: the schematic,
+the extracted layout of the capacitor array (cap_dac) with the other blocks
+as schematics, the routed controller, or the real-number model with block
+parameters. Unless stated, the three corners are those of the sign-off
+configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C). Minimum and maximum are over these
+corners, and typical is tt.
+
+1. Operating conditions
+=======================
+
+The IP is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply ``vdd``
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock ``clk``, high phase 40 to 60 % of the period
+     -
+     - 15
+     -
+     - kHz
+   * - Reference ``vref`` and common mode ``vcm``, each through 100 Ohm
+     -
+     - 0.9
+     -
+     - V
+   * - Cell at ``vcell``, through 10 Ohm
+     - 0
+     -
+     - 1.5
+     - V
+   * - Potentiometer at ``vpot``, 200 kOhm track on ``vref``
+     - 0
+     -
+     - ``vref``
+     - V
+
+2. Pins
+=======
+
+The IP's pins are listed below. The straps are read at every end of
+conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``vcell``
+     - analog in
+     - cell, through the on-chip divider (3 MOhm, 0.47 uA at 1.4 V)
+   * - ``vpot``
+     - analog in
+     - potentiometer wiper, 0 to ``vref``
+   * - ``vref``, ``vcm``
+     - analog in
+     - reference and common mode, 0.9 V each
+   * - ``clk``
+     - in
+     - 15 kHz clock, both edges used
+   * - ``rst_n``
+     - in
+     - power-good of ``vdd``, active low, asserted asynchronously and released
+       through a two-stage synchroniser; it also gates ``soft_rst_n`` directly
+   * - ``test``, ``test_ch``
+     - in
+     - test mode, and the channel it holds (0 cell, 1 potentiometer)
+   * - ``por_sel[3:0]``
+     - in
+     - POR threshold, 700 mV + 20 mV x ``por_sel``
+   * - ``bor_sel[1:0]``
+     - in
+     - BOR threshold, 880 mV + 30 mV x ``bor_sel``
+   * - ``debounce[4:0]``
+     - in
+     - N - 1, where N (1 to 32) is the number of consecutive cell codes that
+       confirm a change of Soft_rst
+   * - ``soft_rst_n``
+     - out
+     - Soft_rst, active low; 0 holds the SoC in reset
+   * - ``cnt_en``
+     - out
+     - 1 while a debounce count runs
+   * - ``eoc``
+     - out
+     - one clock cycle at the end of each conversion
+   * - ``vc_bat_mux``
+     - out
+     - channel of the latest code (0 cell, 1 potentiometer)
+   * - ``out[7:0]``
+     - out
+     - normal mode: latest potentiometer code; test mode: every code
+   * - ``data_en``
+     - out
+     - one-cycle pulse at the seventh rising edge after ``out`` is loaded
+
+3. Operation
+============
+
+3.1 Conversion
+--------------
+
+A conversion takes twelve clock cycles (800 us at 15 kHz), so the converter
+makes 1250 codes per second and each channel is converted every 1.6 ms in
+normal mode. The cycle plan is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0 to 2
+     - ``sample`` and ``sample_top`` on: MSB-side bottom plates at the input,
+       LSB-side plates at ``vss``, both top nodes at ``vcm``
+     - cycle 2: ``sample_top`` off, so the top charge is taken first
+   * - 2
+     - comparator bias (``cmp_en``) on, held through the last bit
+     -
+   * - 3
+     - ``sample`` off, trial code 1000 0000 through break-before-make drivers
+     - strobe bit 7
+   * - 4 to 10
+     - keep or drop the previous trial bit, try the next
+     - strobe bits 6 to 0
+   * - 11
+     - ``eoc`` high, ``out`` and ``vc_bat_mux`` loaded, mux toggled in normal
+       mode
+     -
+
+The code is floor(256 x vin / ``vref``), where vin is 0.6 x ``vcell`` on the
+cell channel and ``vpot`` on the potentiometer channel. A cell above 1.5 V
+reads 255, and 0 V reads 0.
+
+3.2 Reset monitor
+-----------------
+
+Only cell codes count. The first end of conversion after ``rst_n`` only loads
+the straps. Soft_rst is asserted (``soft_rst_n`` = 0) from ``rst_n`` until N
+consecutive cell codes reach the release code, and is asserted again after N
+consecutive codes below the assert code of the table. Once released, N consecutive codes at
+or above the BOR code set ``armed``, which only ``rst_n`` clears. The
+thresholds of each state are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - State
+     - Release at or above
+     - Assert below
+   * - not armed
+     - POR code
+     - POR code - 1
+   * - armed
+     - max(POR code, BOR code + 1)
+     - BOR code
+
+A code on the other side of the active threshold clears the count. Each edge
+has at least one code of hysteresis, so Soft_rst cannot cycle at a steady cell
+voltage. The threshold codes are round(V x 256 / 1500 mV), as listed below
+with the ideal transition into each code at the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 20 16 16 12 20
+
+   * - ``por_sel``
+     - POR (mV)
+     - Code
+     - Transition (mV)
+     - ``por_sel``
+     - POR (mV)
+     - Code
+     - Transition (mV)
+   * - 0
+     - 700
+     - 119
+     - 697.27
+     - 8
+     - 860
+     - 147
+     - 861.33
+   * - 1
+     - 720
+     - 123
+     - 720.70
+     - 9
+     - 880
+     - 150
+     - 878.91
+   * - 2
+     - 740
+     - 126
+     - 738.28
+     - 10
+     - 900
+     - 154
+     - 902.34
+   * - 3
+     - 760
+     - 130
+     - 761.72
+     - 11
+     - 920
+     - 157
+     - 919.92
+   * - 4
+     - 780
+     - 133
+     - 779.30
+     - 12
+     - 940
+     - 160
+     - 937.50
+   * - 5
+     - 800
+     - 137
+     - 802.73
+     - 13
+     - 960
+     - 164
+     - 960.94
+   * - 6
+     - 820
+     - 140
+     - 820.31
+     - 14
+     - 980
+     - 167
+     - 978.52
+   * - 7
+     - 840
+     - 143
+     - 837.89
+     - 15
+     - 1000
+     - 171
+     - 1001.95
+
+The BOR settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - ``bor_sel``
+     - BOR (mV)
+     - Code
+     - Transition (mV)
+   * - 0
+     - 880
+     - 150
+     - 878.91
+   * - 1
+     - 910
+     - 155
+     - 908.20
+   * - 2
+     - 940
+     - 160
+     - 937.50
+   * - 3
+     - 970
+     - 166
+     - 972.66
+
+In normal mode a change of Soft_rst comes at the end of conversion of the Nth
+confirming cell code, so a cell step is answered within N x 1.6 ms plus one
+conversion.
+
+3.3 Test mode
+-------------
+
+With ``test`` high the mux holds the channel that ``test_ch`` selects, the
+debounce count is 2 whatever ``debounce`` holds, and every code appears on
+``out`` with its ``data_en`` pulse. Entering or leaving test mode clears the
+counts and takes effect at the next end of conversion. While the potentiometer
+is held, the monitor keeps its state.
+
+4. Electrical characteristics
+=============================
+
+The table gives each figure at the three corners. The runs are listed under
+the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Resolution
+     -
+     - 8
+     -
+     - bit
+     -
+   * - Cell full scale (1 LSB = 5.859 mV)
+     -
+     - 1.5
+     -
+     - V
+     -
+   * - Code error at eight DC levels, both channels, before trim
+     - 0.136
+     - 0.136
+     - 0.137
+     - LSB
+     - extracted array, [1]
+   * - DNL, largest magnitude, cell channel
+     - 0.13
+     - 0.16
+     - 0.16
+     - LSB
+     - model, [4]
+   * - INL after an endpoint fit, largest magnitude
+     - 0.09
+     - 0.09
+     - 0.11
+     - LSB
+     - model, [4]
+   * - Offset, transition into code 1 from 1 LSB
+     - -0.13
+     - -0.09
+     - -0.06
+     - LSB
+     - model, [4]
+   * - Gain error over codes 1 to 255
+     - -0.31
+     - -0.28
+     - -0.28
+     - LSB
+     - model, [4]
+   * - SNDR, 120 Hz, 1.4 V p-p about 0.75 V at the cell pin
+     - 49.24
+     - 49.35
+     - 49.40
+     - dB
+     - model, [2]
+   * - Model against transistors at the eight DC levels, code difference
+     - 0
+     - 0
+     - 0
+     - LSB
+     - model and extracted array, [3]
+   * - DAC step error at the bridge and MSB boundaries
+     - 0.075
+     - 0.087
+     - 0.102
+     - LSB
+     - extracted array, [1]
+   * - Hold droop over one conversion at code 127
+     - 0.028
+     - 0.028
+     - 0.063
+     - LSB
+     - extracted array, [1]
+   * - Hold droop at ff, 85 C, 1.62 V
+     -
+     -
+     - 0.066
+     - LSB
+     - extracted array, [1]
+   * - Comparator offset, sigma of 30 fixed-seed samples at tt
+     -
+     - 0.69
+     -
+     - mV
+     - schematic, [1]
+   * - Comparator noise, rms, estimate from ``.noise``
+     - 145
+     - 155
+     - 173
+     - uV
+     - schematic, [1]
+   * - Preamplifier gain at the corner's supply
+     - 13.2
+     - 13.7
+     - 13.8
+     -
+     - schematic, [1]
+   * - Preamplifier gain at 1.62 V
+     - 10.8
+     - 12.0
+     - 13.2
+     -
+     - schematic, [1]
+   * - Divider and mux gain error, 700 to 1000 mV
+     - 0.0005
+     - 0.0006
+     - 0.0006
+     - LSB
+     - schematic, [1]
+   * - Divider gain sigma over 30 seeds, tt
+     -
+     - 0.025
+     -
+     - %
+     - schematic, [6]
+   * - Power at 1.8 V, cell at 1.4 V
+     -
+     - 1.57
+     -
+     - uW
+     - extracted array and routed controller, [1]
+   * - Array area
+     -
+     - 6075
+     -
+     - um2
+     - layout, [5]
+
+The runs are the following.
+
+1. ``signoff run signoff/ilitrip.toml`` and ``signoff run
+   signoff/cap_dac.toml`` in ``.ci/run`` on a clean clone. The analog figures
+   are those of the CI run of the previous revision, whose circuits and
+   benches this revision leaves unchanged, and the power figure is that of
+   this revision's power bench.
+2. ``signoff sim signoff/ilitrip.toml model_sndr`` at each corner: block runs
+   through the extracted array and the schematics give the model its
+   parameters, then 4096 codes.
+3. ``signoff sim signoff/ilitrip.toml model_vs_transistor`` at each corner.
+4. ``make transfer``: the model at each corner's parameters on a stepped ramp
+   of 32 levels per LSB, comparator noise off, so offset, gain and DNL are
+   read to 1/32 LSB.
+5. ``signoff run signoff/cap_dac.toml``.
+6. ``make mismatch`` (the mismatch record).
+
+5. Trip voltages
+================
+
+A trip lies where the converter steps into the threshold code, so the
+threshold rounding of section 3.2 is part of the trip error. The table gives
+the trips at POR 800 mV and BOR 910 mV from three sources: the whole circuit
+on transistors with the extracted array and no mismatch (``make
+trip-levels``, a binary search to 0.025 LSB), the model at each corner's block
+parameters, and the model over 200 fixed-seed mismatch samples (``make
+trip-sigma``). The mismatch draws take each unit capacitor's sigma from the
+kit's MIM model (0.11 %), each divider unit's from the kit's res_high_po model
+(0.070 %), and the comparator offset sigma from the 30 cmp_offset samples
+(0.691 mV). The model's noise is off in these searches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 16 14 16 14 20
+
+   * - Corner
+     - Trip
+     - Transistors (mV)
+     - Error (LSB)
+     - Model (mV)
+     - Error (LSB)
+     - Model, mean +- 3 sigma (LSB)
+   * - tt
+     - POR
+     - 801.42
+     - +0.24
+     - 801.36
+     - +0.23
+     - +0.25 +- 0.65, 0.90 at worst
+   * - tt
+     - BOR
+     - 906.59
+     - -0.58
+     - 906.65
+     - -0.57
+     - -0.56 +- 0.64, 1.20 at worst
+   * - ss_cold
+     - POR
+     - 801.42
+     - +0.24
+     - 801.54
+     - +0.26
+     - +0.28 +- 0.65, 0.92 at worst
+   * - ss_cold
+     - BOR
+     - 906.88
+     - -0.53
+     - 906.83
+     - -0.54
+     - -0.52 +- 0.65, 1.17 at worst
+   * - ff_hot
+     - POR
+     - 801.42
+     - +0.24
+     - 801.09
+     - +0.19
+     - +0.20 +- 0.65, 0.85 at worst
+   * - ff_hot
+     - BOR
+     - 906.59
+     - -0.58
+     - 906.37
+     - -0.62
+     - -0.61 +- 0.65, 1.26 at worst
+
+The model's nominal trips lie within 0.33 mV (0.056 LSB) of the transistor
+search at every corner. The 3-sigma figures are the model's alone, since the
+transistor search has no mismatch. The worst trip error at 3 sigma is
+1.26 LSB at ff_hot, against the specification's 3 LSB before trim.
+
+Both trips fall about 0.24 LSB below the ideal transition at every corner. The
+model's parameters account for it at code 137 and tt: the bit weights of the
+extracted array stand 0.04 % short of binary (-0.08 LSB), the potentiometer's
+4.5 uA through the 100 Ohm source of ``vref`` drops it by 0.45 mV (-0.07 LSB),
+and the top node holds -0.29 mV after its switch opens (-0.09 LSB).
+
+.. image:: trip_error.png
+
+6. Converter curves
+===================
+
+The plots below come from the model at each corner's block parameters. The
+DNL spikes every eight codes are the LSB-side weights, which stand 1 % short of
+binary from the lsb node's parasitic and give the bridge step of the dac_steps
+bench. No code is missing at any corner.
+
+.. image:: model_linearity.png
+
+At 1250 codes per second a 120 Hz tone repeats every 125 codes, so the record
+is not coherent with its 4096 codes and the 4-term Blackman-Harris window is
+used. An ideal 8-bit quantizer reads 48.61 dB in this test, and 48.61 to
+49.78 dB with an input offset of a fraction of an LSB, because the
+quantization error repeats with the tone. The model reads 49.24 to 49.40 dB,
+within that range. The spectrum below is the worst corner, ss_cold.
+
+.. image:: model_spectrum.png
+
+7. Power
+========
+
+The power at tt, 1.8 V, with the cell at 1.4 V and the mux alternating, is
+broken down below. It is taken over two conversions after settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Part
+     - Power (uW)
+     - Source
+   * - ``vdd``: bias, comparator, drivers and interface cells
+     - 0.817
+     - extracted array, other blocks schematic
+   * - ``vcell``: divider
+     - 0.653
+     - schematic
+   * - ``vref`` and ``vcm``: array charge
+     - 0.001
+     - extracted array
+   * - analog total
+     - 1.472
+     - power bench
+   * - controller: internal 0.070, switching 0.023, leakage 0.002
+     - 0.096
+     - routed netlist, OpenSTA at tt_025C_1v80 with the activity of a
+       gate-level run of the same two conversions
+   * - total
+     - 1.568
+     - limit 12 uW, stretch 6 uW
+
+The potentiometer's own 4.5 uA from ``vref`` is the board's and is not
+counted.
+
+8. Controller
+=============
+
+The controller is synthesised and routed by the stock OpenROAD flow on
+sky130hd (``make flow``), with the slow corner ss, -40 C, 1.60 V and the fast
+corner ff, -40 C, 1.95 V, each the nearest library view outside the IP's
+range, and a 5 % derate. The routed figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Cells, taps and fillers left out
+     - 548
+   * - Cell area
+     - 4463 um2
+   * - Routing and antenna violations
+     - 0
+   * - Setup slack, slow and fast corner
+     - 997.39 ns, 999.00 ns
+   * - Hold slack, slow and fast corner
+     - 0.501 ns, 0.192 ns
+
+Each corner is timed alone with its own extracted RC (max at slow, min at
+fast). The setup slack is large because the 15 kHz clock gives each phase
+33 us.
+
+9. Layout
+=========
+
+The capacitor array and its bottom-plate and top-plate switches are drawn as
+one leaf of 6075 um2. The MSB-side units sit in a common-centroid grid inside
+a ring of ``vss``-tied dummies, and the LSB side and the bridge form one group
+at the centre. The extraction puts 3.27 fF from the lsb node to fixed nodes
+and 0.0003 fF to the top node beyond the units' own plate-edge coupling. The
+array passes DRC in Magic and KLayout and LVS in netgen, and its extraction
+replaces the schematic in every bench.
+
+.. image:: cap_dac_layout.png

@@ -35,7 +35,10 @@ The signal path and the controller are shown below.
 | comparator | `spice/comparator.spice` | resistively loaded nMOS preamplifier, StrongARM latch, set-reset latch |
 | bias | `spice/bias.spice` | res_high_po reference into a diode nfet, mirrored to the preamplifier tail, gated by `cmp_en` |
 | front end | `spice/afe.spice` | the blocks above with their sky130_fd_sc_hd interface cells and wire loads |
-| controller | `rtl/ilitrip_ctrl.sv` | twelve-cycle conversion, reset monitor, test mode |
+| controller | `rtl/ilitrip_ctrl.sv` | twelve-cycle conversion, reset monitor, test mode; routed on sky130hd by `flow/` |
+| model | `model/ilitrip_afe.sv`, `model/ilitrip_model.sv` | real-number front end (divider, mux, one weight per bit, comparator offset and noise, `vref` droop) around the controller RTL |
+
+The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
@@ -46,7 +49,9 @@ clone of this revision, in which `signoff run signoff/cap_dac.toml` and
 85 C, low R and C). In every bench cap_dac is its drawn layout, extracted by
 Magic (capacitance only), and every other block is its schematic with
 junction areas. signoff labels such a mixed run "met on the schematic". The
-model does not exist yet.
+model's rows run the model with parameters from block runs at the same
+corner (the extracted array, the comparator, the divider and `vref`), and the
+logic rows run the controller's RTL and its routed netlist.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -57,14 +62,19 @@ model does not exist yet.
 | cmp_offset_sigma, 30 fixed-seed samples | at most 1.5 mV | 0.691 mV | tt | schematic |
 | dac_boundary_steps, codes 7 to 8 and 127 to 128 | at most 0.5 LSB | 0.087, 0.075 and 0.102 LSB at tt, ss_cold and ff_hot | ff_hot | extracted array (`signoff/cap_dac.toml`) |
 | cmp_noise (stretch), from .noise | at most 300 uV | 173 uV | ff_hot | schematic, estimate |
-| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.47 uW | tt | extracted array, other blocks schematic, controller not included |
-| power_low (stretch) | at most 6 uW | 1.47 uW | tt | as power |
+| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.57 uW (analog 1.47, controller 0.096) | tt | extracted array, other blocks schematic; controller routed, OpenSTA |
+| power_low (stretch) | at most 6 uW | 1.57 uW | tt | as power |
+| model_sndr, 120 Hz, 1.4 V p-p, mux held | at least 46 dB | 49.24 dB (49.35 at tt, 49.40 at ff_hot) | ss_cold | model, block parameters from the extracted array and schematics |
+| model_agreement, eight DC levels | at most 1 LSB | 0 at every corner | | model against extracted array and schematics |
+| logic_bench, controller around the model | 0 | 0 failed checks | | RTL and model in Icarus |
+| logic_reset, outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| logic_route, routing and antenna violations | 0 | 0 | | routed controller, stock OpenROAD flow |
+| logic_slack, setup and hold at slow and fast corners, 5 % derate | at least 0 ns | 0.192 ns (hold, fast corner) | | routed controller with extracted RC |
 | divider_gain (the project's own row) | at most 0.75 LSB | 0.0006 LSB | ff_hot | schematic |
 | hold_droop (the project's own row), code 127 held for one conversion | at most 0.1 LSB | 0.063 LSB | ff_hot | extracted array, drivers schematic |
 | hold_droop_low_supply (the project's own row), ff, 85 C, 1.62 V | at most 0.1 LSB | 0.066 LSB | | as hold_droop |
 | preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.78 | ff_hot at 1.62 V | schematic |
 | logic_directed_cases (the project's own row) | 0 | 0 of 46 checks failed | | RTL in Icarus |
-| model_sndr, model_agreement, logic_bench, logic_reset, logic_route, logic_slack | | not built | | listed in `signoff/pending` |
 
 At a code centre a right code reads under 0.5 LSB whatever its analog error,
 so the dc_code_error figure says only that all eight levels gave their codes.
@@ -83,6 +93,15 @@ is 1.5 LSB at the worst corner.
 | tt | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB |
 | ss_cold | 801.42 mV | +0.24 LSB | 906.88 mV | -0.53 LSB |
 | ff_hot | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB |
+
+The model's nominal trips (`make trip-sigma`, each corner's block parameters)
+lie within 0.33 mV (0.056 LSB) of these at every corner. Over 200 fixed-seed
+mismatch samples of the model (capacitor and divider sigmas from the kit's
+models, comparator offset sigma 0.691 mV from the cmp_offset samples) the
+worst trip error at 3 sigma is 1.26 LSB, at BOR and ff_hot, against the
+specification's 3 LSB. The datasheet gives the table and plot, and the
+model's transfer curve (DNL at most 0.16 LSB, INL at most 0.11 LSB, no
+missing code, `make transfer`).
 
 The same CI run printed the figures below without a row of their own. The
 decision times come from `signoff sim signoff/ilitrip.toml cmp_offset
@@ -120,15 +139,25 @@ the LSB-side units form one group at the centre, as the picture below shows
 The power figure counts every current from `vdd`, `vcell`, `vref` and `vcm`
 over two conversions at tt: about 0.82 uW from `vdd` and 0.65 uW from the
 cell through the divider. The potentiometer's own 4.5 uA from `vref` is the
-board's and is printed apart. The controller is co-simulated as logic that
-draws no supply current, so its power is not in the figure yet.
+board's and is printed apart. The controller's 0.096 uW (internal 0.070,
+switching 0.023, leakage 0.002) comes from OpenSTA's `report_power` on the
+routed netlist at tt_025C_1v80, with the switching activity of an Icarus
+gate-level run of the same two conversions around the model, made by `make
+flow` before `signoff run`. The power bench adds it to the analog part, since
+the co-simulated controller draws no supply current in ngspice.
+
+The controller has 548 cells in 4463 um2 on sky130hd, routed by the stock
+OpenROAD flow with no violation. Timed one corner at a time with a 5 %
+derate, its worst slack is the hold slack of 0.192 ns at the fast corner
+(ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
+1.60 V), since each phase of the 15 kHz clock lasts 33 us.
 
 `make test` took 463 s in that CI run and the whole `.ci/run` 7 min 47 s on
 this machine's 8 cores, within the 30-minute aim. The 20 ms whole-circuit
 transient (function bench) takes about 7 minutes on one thread.
 
 The circuit has no feedback amplifier, and its only bias is fed from a
-resistor, so no stability or start-up run applies yet.
+resistor, so no stability or start-up run applies.
 
 The plot below is the normal-mode run of `make run` (function bench, tt),
 made before the array was drawn, with the schematic array. The cell steps
@@ -167,6 +196,10 @@ The records outside CI have targets of their own, listed below.
 | `make mismatch` | divider ratio over 30 fixed seeds, and dc_levels at ss_cold with a 40 % high clock phase | `doc/mismatch.rst` |
 | `make layout-png` | the picture of the drawn array, `doc/cap_dac_layout.png` | |
 | `make tables` | the sizing tables in `python/tables/` | |
+| `make flow` | the controller through the stock OpenROAD flow and its gate-level power, about 2 minutes on 2 cores; `make test` runs it first | |
+| `make transfer` | the model's transfer curve at each corner, with INL and DNL | `doc/datasheet.rst` |
+| `make trip-sigma` | the model's trip error over 200 mismatch samples at each corner, and its nominal trips beside `make trip-levels` | `doc/datasheet.rst` |
+| `make record-plots` | the model plots in `doc/` from the two records above | |
 | `make -C rtl smoke` | the controller alone in ngspice | |
 
 The whole-circuit fault run of the divider slip against trip_3lsb
@@ -178,7 +211,8 @@ The whole-circuit fault run of the divider slip against trip_3lsb
 The project needs these tools on the path: `signoff` (the project's sign-off
 command, which runs Magic, netgen and KLayout on the drawn array), ngspice 45
 with XSPICE and `vlnggen`, Magic (the kit's device generator), Verilator,
-Icarus Verilog, Python 3 with NumPy, gdstk, matplotlib and pytest, and the
+Icarus Verilog, OpenROAD with OpenSTA and Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy, gdstk, matplotlib and pytest, and the
 SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which holds every row not met yet and every
@@ -193,7 +227,9 @@ The folders are laid out as below.
 | `spice/` | one leaf block a file, and `afe.spice` above them |
 | `layout/` | the drawing script of the cap_dac array |
 | `runs/` | configurations of the runs outside CI (trip levels, crossing corners, mismatch, a whole-circuit fault run) |
-| `rtl/` | controller, co-simulation wrapper, directed testbench and their Makefile |
+| `rtl/` | controller, co-simulation wrapper, directed testbench, the testbench around the model, the reset test and their Makefile |
+| `model/` | real-number model of the front end, the whole IP around the controller RTL, and its record testbench |
+| `flow/` | the controller's stock-flow settings, constraints, and the scripts for its routing and gate-level power |
 | `benches/` | ngspice decks named after their benches, board sources, the array with its drivers (`array.inc`) and the whole-IP netlist |
 | `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, sizing tables and plots |
 | `tests/` | pytest cases of the measurements, and the planted faults in `tests/faults/` |
@@ -202,14 +238,16 @@ The folders are laid out as below.
 
 ## 6. Known weak points
 
-These were seen in block and whole-circuit runs and are carried into the model
-work.
+These were seen in block and whole-circuit runs.
 
-- The converter steps into each threshold code about 0.25 LSB below the ideal
-  transition at every corner (the trip-level search), and the top node stands
-  0.36 to 0.69 mV short of its ideal margin at the bit-0 decision in a steady
-  whole-circuit probe at ss_cold. The same shift is there in the netlist before
-  the drivers were split out. Its source has not been traced.
+- The converter steps into each threshold code about 0.24 LSB below the ideal
+  transition at every corner (the trip-level search). The model's block
+  parameters account for it within 0.06 LSB. At code 137 and tt the extracted
+  bit weights stand 0.04 % short of binary (-0.08 LSB), the potentiometer's
+  4.5 uA through the 100 Ohm source of `vref` drops it by 0.45 mV (-0.07 LSB),
+  and the top node holds -0.29 mV after its reset switch opens (-0.09 LSB).
+  The shift is inside the trip budget, and the offset trim of later work
+  removes its constant part.
 - The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
   supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
   The row preamp_gain holds the margin of 8 % in CI.
