@@ -457,14 +457,12 @@ the table.
 The runs are the following.
 
 1. ``signoff run signoff/ilitrip.toml`` and ``signoff run
-   signoff/cap_dac.toml`` in ``.ci/run`` on a clean clone. The analog figures
-   are those of the CI run of the previous revision, whose circuits and
-   benches this revision leaves unchanged, and the power figure is that of
-   this revision's power bench.
-2. ``signoff sim signoff/ilitrip.toml model_sndr`` at each corner: block runs
-   through the extracted array and the schematics give the model its
-   parameters, then 4096 codes.
-3. ``signoff sim signoff/ilitrip.toml model_vs_transistor`` at each corner.
+   signoff/cap_dac.toml`` in ``.ci/run`` on a clean clone, both ending in
+   SIGNOFF PASS.
+2. The model_sndr bench of the same run at each corner: block runs through
+   the extracted array and the schematics give the model its parameters,
+   then 4096 codes.
+3. The model_vs_transistor bench of the same run at each corner.
 4. ``make transfer``: the model at each corner's parameters on a stepped ramp
    of 32 levels per LSB, comparator noise off, so offset, gain and DNL are
    read to 1/32 LSB.

@@ -118,9 +118,12 @@ the array was drawn.
 In the same run `signoff run signoff/cap_dac.toml` ended in SIGNOFF PASS:
 DRC clean in Magic and KLayout, LVS matched by netgen, the boundary-step row
 met at every corner, and the planted fault `bottom_plate` (a bit-7 unit joined
-to the bit-6 plate) caught by LVS. `signoff run signoff/ilitrip.toml` ended in
-SIGNOFF OPEN, with only the rows of `signoff/pending` failing, and caught its
-planted fault `divider_ratio` (four units below the tap) by divider_gain.
+to the bit-6 plate) caught by LVS. `signoff run signoff/ilitrip.toml` also ended in
+SIGNOFF PASS, with every row met and `signoff/pending` empty, and caught its
+three planted faults: `divider_ratio` (four units below the tap) by
+divider_gain, `msb_swap` (bits 7 and 6 exchange their unit counts in the
+layout and the schematic alike, so LVS still matches) by model_sndr, and
+`debounce_early` (the debounce confirms one code early) by logic_bench.
 
 The drawn array takes 6075 um2 (`cap_dac.area_um2` of the same run). Its
 extraction puts 3.27 fF from the lsb node to fixed nodes, against a budget of
@@ -152,7 +155,7 @@ derate, its worst slack is the hold slack of 0.192 ns at the fast corner
 (ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
 1.60 V), since each phase of the 15 kHz clock lasts 33 us.
 
-`make test` took 463 s in that CI run and the whole `.ci/run` 7 min 47 s on
+`make test` took 817 s in that CI run and the whole `.ci/run` 13 min 41 s on
 this machine's 8 cores, within the 30-minute aim. The 20 ms whole-circuit
 transient (function bench) takes about 7 minutes on one thread.
 
