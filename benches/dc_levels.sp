@@ -34,13 +34,13 @@ Xip vcell vpot vref vcm clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0
 + deb4 deb3 deb2 deb1 deb0 soft_rst_n cnt_en eoc vc_bat_mux o7 o6 o5 o4 o3 o2 o1 o0 data_en
 + vdd 0 ilitrip
 
-.save v(vcell) v(vpot) v(soft_rst_n) v(cnt_en) v(eoc) v(vc_bat_mux)
+.save v(vcell) v(vpot) v(test_ch) v(soft_rst_n) v(cnt_en) v(eoc) v(vc_bat_mux)
 + v(o7) v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0)
 
 .control
 tran 0.5u 14m 0 2u
 set wr_vecnames
 set wr_singlescale
-wrdata dc_levels.txt v(vcell) v(vpot) v(soft_rst_n) v(cnt_en) v(eoc) v(vc_bat_mux) v(o7) v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0)
+wrdata dc_levels.txt v(vcell) v(vpot) v(test_ch) v(soft_rst_n) v(cnt_en) v(eoc) v(vc_bat_mux) v(o7) v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0)
 .endc
 .end

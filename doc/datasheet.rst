@@ -573,7 +573,8 @@ within that range. The spectrum below is the worst corner, ss_cold.
 ========
 
 The power at tt, 1.8 V, with the cell at 1.4 V and the mux alternating, is
-broken down below. It is taken over two conversions after settling.
+broken down below. It is taken over two conversions after settling, by the
+power bench of run [1].
 
 .. list-table::
    :header-rows: 1
@@ -611,7 +612,8 @@ counted.
 The controller is synthesised and routed by the stock OpenROAD flow on
 sky130hd (``make flow``), with the slow corner ss, -40 C, 1.60 V and the fast
 corner ff, -40 C, 1.95 V, each the nearest library view outside the IP's
-range, and a 5 % derate. The routed figures are given below.
+range, and a 5 % derate. The routed figures below come from the logic_flow
+bench of run [1], on the routed netlist with its extracted RC.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +640,8 @@ fast). The setup slack is large because the 15 kHz clock gives each phase
 =========
 
 The capacitor array and its bottom-plate and top-plate switches are drawn as
-one leaf of 6075 um2. The MSB-side units sit in a common-centroid grid inside
+one leaf of 6075 um2. The figures of this section come from run [5] on the
+extracted layout. The MSB-side units sit in a common-centroid grid inside
 a ring of ``vss``-tied dummies, and the LSB side and the bridge form one group
 at the centre. The extraction puts 3.27 fF from the lsb node to fixed nodes
 and 0.0003 fF to the top node beyond the units' own plate-edge coupling. The

@@ -23,7 +23,7 @@ class Event:
     period: float        # clock period from the eoc pulse, s
 
 
-def read_waveforms(path):
+def read_waveforms(path, required=REQUIRED):
     """Reads an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
     if not path.is_file():
@@ -39,10 +39,12 @@ def read_waveforms(path):
     if table.ndim != 2 or table.shape[1] != len(names):
         raise MeasurementError(f"waveform file {path}: rows do not match the {len(names)} names")
     columns = {name: table[:, index] for index, name in enumerate(names)}
-    missing = [name for name in REQUIRED if name not in columns]
+    missing = [name for name in required if name not in columns]
     if missing:
         raise MeasurementError(f"waveform file {path} lacks {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) < 0):
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"waveform file {path} holds a value that is not finite")
+    if "time" in columns and np.any(np.diff(columns["time"]) < 0):
         raise MeasurementError(f"waveform file {path}: time runs backwards")
     return columns
 

@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from bench_post import full_scale, levels  # noqa: E402
-from events import conversion_events, read_waveforms  # noqa: E402
+from events import REQUIRED, conversion_events, read_waveforms  # noqa: E402
 from measure import FULL_SCALE_CELL, MeasurementError, lsb, sndr_db  # noqa: E402
-from model_params import PARAMETER_FILE, read_parameters, run_spice  # noqa: E402
+from model_params import PARAMETER_FILE, bench_body, read_parameters, run_spice  # noqa: E402
 
 SOURCES = ["model/ilitrip_afe.sv", "model/ilitrip_model.sv", "rtl/ilitrip_ctrl.sv", "model/tb_model_record.sv"]
 SEED = 1
@@ -108,41 +108,11 @@ def sndr(folder, parameters):
 # ---------------------------------------------------------------------------
 # agreement at the DC levels
 # ---------------------------------------------------------------------------
-def expand_deck(path, root, parents=()):
-    """The deck's text with $ROOT filled in and its project includes written out."""
-    lines = []
-    for line in Path(path).read_text().replace("$ROOT", str(root)).splitlines():
-        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if match and match[1].startswith(str(root)):
-            included = Path(match[1])
-            if included in parents:
-                raise MeasurementError(f"{included} includes itself")
-            lines += expand_deck(included, root, (*parents, Path(path))).splitlines()
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def spice_number(word):
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.strip())
-    if not match:
-        raise MeasurementError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * scales.get((match[2] or "").lower(), 1.0)
-
-
-def channel_switch_time(deck):
-    """Time at which the deck's test_ch source leaves 0, from its PWL."""
-    match = re.search(r"(?im)^vtest_ch_src\s+\S+\s+\S+\s+pwl\(\s*0\s+0\s+(\S+)\s+0\s", deck)
-    if not match:
-        raise MeasurementError("no PWL test_ch source that starts at 0 in the DC deck")
-    return spice_number(match[1])
-
-
-def write_stimulus(path, columns, switch_time):
+def write_stimulus(path, columns, vdd):
+    """The transistor run's pin levels and test_ch, as lines for the record testbench."""
     with open(path, "w") as output:
-        for time, cell, pot in zip(columns["time"], columns["vcell"], columns["vpot"]):
-            output.write(f"{time * 1e9:.3f} {cell:.7f} {pot:.7f} {int(time > switch_time)}\n")
+        for time, cell, pot, channel in zip(columns["time"], columns["vcell"], columns["vpot"], columns["test_ch"]):
+            output.write(f"{time * 1e9:.3f} {cell:.7f} {pot:.7f} {int(channel > vdd / 2)}\n")
 
 
 def model_position(volts, channel, parameters):
@@ -176,17 +146,16 @@ def worst_difference(rows):
     return max(abs(model - transistor) for _, _, transistor, model, _ in rows)
 
 
-def agreement(folder, parameters, header, netlist, expected_levels):
-    deck_text = expand_deck(ROOT / DC_DECK, ROOT)
-    body = "\n".join(line for line in deck_text.splitlines()[1:] if line.strip().lower() != ".end")
+def agreement(folder, parameters, header, netlist, vdd, expected_levels):
     transistor = folder / "transistor"
-    run_spice(transistor, "dc_levels", "model agreement: dc_levels on transistors", body, header, netlist)
-    columns = read_waveforms(transistor / "dc_levels.txt")
+    run_spice(transistor, "dc_levels", "model agreement: dc_levels on transistors",
+              bench_body(ROOT / DC_DECK, ROOT), header, netlist)
+    columns = read_waveforms(transistor / "dc_levels.txt", REQUIRED + ["vcell", "vpot", "test_ch"])
     groups = levels(columns, conversion_events(columns))
 
     stimulus = folder / "model" / "stimulus.txt"
     image = compile_model(stimulus.parent)
-    write_stimulus(stimulus, columns, channel_switch_time(deck_text))
+    write_stimulus(stimulus, columns, vdd)
     record = run_model(image, parameters, [f"+stimulus={stimulus}"])
 
     values = read_parameters(parameters)
@@ -222,7 +191,10 @@ def main(argv=None):
             netlist = os.environ.get("SIGNOFF_NETLIST")
             if not header or not netlist:
                 raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-            agreement(folder, parameters, Path(header).resolve(), Path(netlist).resolve(), options.levels)
+            vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+            if not vdd > 0:
+                raise MeasurementError("SIGNOFF_VDD must be set")
+            agreement(folder, parameters, Path(header).resolve(), Path(netlist).resolve(), vdd, options.levels)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

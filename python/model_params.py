@@ -11,9 +11,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+from events import read_waveforms  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 PARAMETER_FILE = "model_params.txt"
@@ -186,38 +189,16 @@ wrdata divider_sweep.txt v(vcell) v(vin) v(vref)
 
 
 def divider_parameters(path, vref):
-    rows = read_table(path, ["v(vcell)", "v(vin)", "v(vref)"])
-    cell = [row[0] for row in rows]
-    tap = [row[1] for row in rows]
+    columns = read_waveforms(path, ["vcell", "vin", "vref"])
+    cell, tap = columns["vcell"], columns["vin"]
     if len(cell) < 10 or max(cell) - min(cell) < 0.5:
         raise MeasurementError(f"{path}: the cell sweep is too short")
 
     # gain through the origin, least squares over the sweep
-    gain = sum(c * t for c, t in zip(cell, tap)) / sum(c * c for c in cell)
-    worst = max(abs(t - gain * c) for c, t in zip(cell, tap))
-    droop = vref - rows[0][2]
+    gain = float(np.dot(cell, tap) / np.dot(cell, cell))
+    worst = float(np.abs(tap - gain * cell).max())
+    droop = vref - columns["vref"][0]
     return {"divider_gain": gain, "divider_residual_lsb": worst / (vref / CODES), "vref_droop_mv": 1e3 * droop}
-
-
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path} holds no data")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
-    try:
-        rows = [[float(line[header.index(name)]) for name in names] for line in lines[1:]]
-    except (ValueError, IndexError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not all(math.isfinite(value) for row in rows for value in row):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    return rows
 
 
 # ---------------------------------------------------------------------------
@@ -265,9 +246,28 @@ def run_spice(folder, name, title, body, header, netlist):
     return text
 
 
+def expand_deck(path, root, parents=()):
+    """The deck's text with $ROOT filled in and its project includes written out.
+
+    ngspice does not fill in $ROOT inside an included file, so every include
+    under the root is written into the text.
+    """
+    lines = []
+    for line in Path(path).read_text().replace("$ROOT", str(root)).splitlines():
+        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match and match[1].startswith(str(root)):
+            included = Path(match[1])
+            if included in parents:
+                raise MeasurementError(f"{included} includes itself")
+            lines += expand_deck(included, root, (*parents, Path(path))).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def bench_body(path, root):
     """A bench deck without its title line and .end, with $ROOT filled in."""
-    lines = Path(path).read_text().replace("$ROOT", str(root)).splitlines()
+    lines = expand_deck(path, root).splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 

@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from measure import MeasurementError, lsb  # noqa: E402
-from model_bench import compile_model, parse_record  # noqa: E402
-from model_params import PARAMETER_FILE, parameter_lines, read_parameters  # noqa: E402
+from model_bench import compile_model, run_model  # noqa: E402
+from model_params import PARAMETER_FILE, figures_of, parameter_lines, read_parameters  # noqa: E402
 
 CELL_LSB = lsb(1.5)                 # V at the cell pin
 RECORDS = ROOT / "build" / "records"
@@ -49,7 +49,7 @@ UNIT_CAP_SIGMA = 4.7e-3 / 4.15
 UNIT_RES_SIGMA = 0.0206 / math.sqrt(0.69 * 1273)
 UNITS = {7: 16, 6: 8, 5: 4, 4: 2, 3: 1, "dummy": 1, "bridge": 1, 2: 4, 1: 2, 0: 1}
 DIVIDER_UNITS = (2, 3)              # above and below the tap
-SEED = 1
+MISMATCH_SEED = 1
 
 
 # ---------------------------------------------------------------------------
@@ -86,13 +86,13 @@ def offset_sigma(samples, jobs):
 
 
 def sample_figures(folder, name):
-    pattern = re.compile(rf"^\s*{name}\s*=\s*(\S+)", re.M)
+    """{sample: figure} from the logs of a signoff sim run with samples."""
     values = {}
     for log in sorted(folder.rglob("*.log")):
         match = re.search(r"sample[_-]?(\d+)", str(log.relative_to(folder)))
-        found = pattern.findall(log.read_text(errors="replace"))
-        if match and found:
-            values[int(match[1])] = float(found[-1])
+        found = figures_of(log.read_text(errors="replace"))
+        if match and name in found:
+            values[int(match[1])] = found[name]
     return values
 
 
@@ -151,13 +151,7 @@ def stepped_codes(folder, values, cell_levels):
         end = FIRST_START + CONVERSION * (2 * len(cell_levels) + 2)
         output.write(f"{end * 1e9:.3f} {cell_levels[-1]:.9f} 0 0\n")
 
-    image = folder / "model.vvp"
-    done = subprocess.run(["vvp", "-n", str(image), f"+model_params={parameters}", f"+model_seed={SEED}",
-                           f"+stimulus={stimulus}"], capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
-        raise MeasurementError(f"model run in {folder} failed")
-    record = parse_record(done.stdout)
+    record = run_model(folder / "model.vvp", parameters, [f"+stimulus={stimulus}"])
     return second_codes(record, len(cell_levels))
 
 
@@ -258,7 +252,7 @@ def three_sigma(errors):
 
 
 def trip_spread(corner, values, samples, cmp_sigma_mv, jobs):
-    draw = np.random.default_rng(SEED)
+    draw = np.random.default_rng(MISMATCH_SEED)
     draws = [mismatched(values, draw, cmp_sigma_mv) for _ in range(samples)]
 
     def one(index):

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from events import conversion_events, read_waveforms  # noqa: E402
 from measure import FULL_SCALE_CELL, blackman_harris, sndr_db  # noqa: E402
-from model_bench import CODES, SAMPLE_RATE, SKIP, parse_record, sine_codes  # noqa: E402
+from model_bench import CODES, SAMPLE_RATE, parse_record, sine_codes  # noqa: E402
 
 RECORDS = Path(__file__).resolve().parents[1] / "build" / "records"
 CORNER_NAMES = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.62 V, -20 C", "ff_hot": "ff, 1.98 V, 85 C"}

@@ -103,3 +103,15 @@ def test_sampled_input_reads_the_channel_in_its_sampling_phase(tmp_path):
     cell, pot = conversion_events(columns)
     assert sampled_input(columns, cell) == pytest.approx(1.0 + cell.time - SAMPLE_TO_EOC * cell.period, abs=1e-9)
     assert sampled_input(columns, pot) == pytest.approx(2.0 + 3 * (pot.time - SAMPLE_TO_EOC * pot.period), abs=1e-9)
+
+
+def test_sweep_reads_with_its_own_columns(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("v-sweep v(vcell) v(vin)\n0.1 0.1 0.06\n0.2 0.2 0.12\n")
+    columns = read_waveforms(path, ["vcell", "vin"])
+    assert list(columns["vin"]) == [0.06, 0.12]
+    with pytest.raises(MeasurementError):
+        read_waveforms(path, ["vcell", "vref"])
+    path.write_text("v-sweep v(vcell) v(vin)\n0.1 0.1 nan\n0.2 0.2 0.12\n")
+    with pytest.raises(MeasurementError):
+        read_waveforms(path, ["vcell", "vin"])

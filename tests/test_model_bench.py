@@ -5,8 +5,7 @@ import pytest
 
 from events import Event
 from measure import MeasurementError, sndr_db
-from model_bench import (channel_switch_time, compare_levels, ideal_record, model_position, parse_record,
-                         spice_number, worst_difference)
+from model_bench import compare_levels, ideal_record, model_position, parse_record, worst_difference, write_stimulus
 
 PARAMETERS = {"divider_gain": 0.6, "sampling_gain": 0.95, "top_offset_mv": 0.0, "cmp_offset_mv": 0.0,
               "vref": 0.9, "vref_droop_mv": 0.0}
@@ -78,17 +77,11 @@ def test_worst_difference_in_either_order_and_sign():
         worst_difference([])
 
 
-# ---------------------------------------------------------------- deck reading
-def test_spice_numbers():
-    assert spice_number("7.1m") == pytest.approx(7.1e-3)
-    assert spice_number("2meg") == pytest.approx(2e6)
-    assert spice_number("20n") == pytest.approx(20e-9)
-    with pytest.raises(MeasurementError):
-        spice_number("{vdd}")
-
-
-def test_channel_switch_time_from_pwl():
-    deck = "Vtest_ch_src test_ch_s 0 pwl(0 0 7.1m 0 {7.1m+20n} {vdd})\n"
-    assert channel_switch_time(deck) == pytest.approx(7.1e-3)
-    with pytest.raises(MeasurementError):
-        channel_switch_time("Vtest_ch_src test_ch_s 0 {vdd}\n")
+# ---------------------------------------------------------------- stimulus
+def test_stimulus_follows_test_ch_at_half_supply(tmp_path):
+    columns = {"time": [0.0, 1e-3, 2e-3], "vcell": [0.7, 0.9, 0.9], "vpot": [0.1, 0.1, 0.3],
+               "test_ch": [0.0, 0.89, 0.91]}
+    path = tmp_path / "stimulus.txt"
+    write_stimulus(path, columns, 1.8)
+    assert [line.split()[3] for line in path.read_text().splitlines()] == ["0", "0", "1"]
+    assert path.read_text().splitlines()[1].split()[:2] == ["1000000.000", "0.9000000"]

@@ -150,7 +150,8 @@ flow` before `signoff run`. The power bench adds it to the analog part, since
 the co-simulated controller draws no supply current in ngspice.
 
 The controller has 548 cells in 4463 um2 on sky130hd, routed by the stock
-OpenROAD flow with no violation. Timed one corner at a time with a 5 %
+OpenROAD flow with no violation (logic_flow bench of the same CI run, on the
+routed netlist with extracted RC). Timed one corner at a time with a 5 %
 derate, its worst slack is the hold slack of 0.192 ns at the fast corner
 (ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
 1.60 V), since each phase of the 15 kHz clock lasts 33 us.
