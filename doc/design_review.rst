@@ -221,8 +221,8 @@ The table lists every finding with the test or run that covers it.
        push CI past 30 minutes.
      - The divider slip is aimed at a short divider bench of the project's
        own, and the layout slip at LVS.
-     - CI time printed by ``.ci/run``: ``make test`` took 817 s, and the
-       whole run 13 min 41 s on 8 cores, the controller's flow included.
+     - CI time printed by ``.ci/run``: ``make test`` took 865 s, and the
+       whole run 14 min 29 s on 8 cores, the controller's flow included.
    * - R15
      - minor
      - The estimated wire loads of the array are ideal capacitors, which LVS

@@ -156,7 +156,7 @@ derate, its worst slack is the hold slack of 0.192 ns at the fast corner
 (ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
 1.60 V), since each phase of the 15 kHz clock lasts 33 us.
 
-`make test` took 817 s in that CI run and the whole `.ci/run` 13 min 41 s on
+`make test` took 865 s in that CI run and the whole `.ci/run` 14 min 29 s on
 this machine's 8 cores, within the 30-minute aim. The 20 ms whole-circuit
 transient (function bench) takes about 7 minutes on one thread.
 
