@@ -32,6 +32,7 @@ module power_tb;
         .por_sel    (4'd5),
         .bor_sel    (2'd1),
         .debounce   (5'd1),
+        .trim       (5'd0),
         .soft_rst_n (soft_rst_n),
         .cnt_en     (cnt_en),
         .eoc        (eoc),

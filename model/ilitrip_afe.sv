@@ -13,6 +13,7 @@ module ilitrip_afe (
     input  logic       cmp_en,
     input  logic       strobe,
     input  logic [7:0] dac,
+    input  logic [4:0] trim,
     output logic       cmp
 );
 

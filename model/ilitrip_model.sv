@@ -14,6 +14,7 @@ module ilitrip_model (
     input  logic [3:0] por_sel,
     input  logic [1:0] bor_sel,
     input  logic [4:0] debounce,
+    input  logic [4:0] trim,
     output logic       soft_rst_n,
     output logic       cnt_en,
     output logic       eoc,
@@ -29,6 +30,7 @@ module ilitrip_model (
     logic       strobe;
     logic [7:0] dac;
     logic       mux_sel;
+    logic [4:0] trim_q;
 
     ilitrip_afe afe (
         .vcell      (vcell),
@@ -39,6 +41,7 @@ module ilitrip_model (
         .cmp_en     (cmp_en),
         .strobe     (strobe),
         .dac        (dac),
+        .trim       (trim_q),
         .cmp        (cmp)
     );
 
@@ -50,6 +53,7 @@ module ilitrip_model (
         .por_sel    (por_sel),
         .bor_sel    (bor_sel),
         .debounce   (debounce),
+        .trim       (trim),
         .cmp        (cmp),
         .sample     (sample),
         .sample_top (sample_top),
@@ -62,7 +66,8 @@ module ilitrip_model (
         .eoc        (eoc),
         .vc_bat_mux (vc_bat_mux),
         .out        (out),
-        .data_en    (data_en)
+        .data_en    (data_en),
+        .trim_q     (trim_q)
     );
 
 endmodule

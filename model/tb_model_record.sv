@@ -26,6 +26,7 @@ module tb_model_record;
     logic [3:0] por_sel  = 4'd5;
     logic [1:0] bor_sel  = 2'd1;
     logic [4:0] debounce = 5'd1;
+    logic [4:0] trim     = 5'd0;
     logic       soft_rst_n;
     logic       cnt_en;
     logic       eoc;

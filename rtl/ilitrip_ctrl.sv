@@ -12,6 +12,7 @@ module ilitrip_ctrl (
     input  logic [3:0] por_sel,
     input  logic [1:0] bor_sel,
     input  logic [4:0] debounce,
+    input  logic [4:0] trim,
     input  logic       cmp,
     output logic       sample,
     output logic       sample_top,
@@ -24,7 +25,8 @@ module ilitrip_ctrl (
     output logic       eoc,
     output logic       vc_bat_mux,
     output logic [7:0] out,
-    output logic       data_en
+    output logic       data_en,
+    output logic [4:0] trim_q
 );
 
     // -----------------------------------------------------------------------
@@ -123,6 +125,9 @@ module ilitrip_ctrl (
     logic [4:0] debounce_reg;
     logic       mode_change;
 
+    // The trim is registered with the straps, so a fuse change never lands
+    // inside a conversion.
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             straps_loaded <= 1'b0;
@@ -130,12 +135,14 @@ module ilitrip_ctrl (
             por_reg       <= 4'd0;
             bor_reg       <= 2'd0;
             debounce_reg  <= 5'd0;
+            trim_q        <= 5'd0;
         end else if (conversion_end) begin
             straps_loaded <= 1'b1;
             test_reg      <= test;
             por_reg       <= por_sel;
             bor_reg       <= bor_sel;
             debounce_reg  <= debounce;
+            trim_q        <= trim;
         end
     end
 

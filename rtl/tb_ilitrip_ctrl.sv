@@ -21,6 +21,7 @@ module tb_ilitrip_ctrl;
     logic [3:0] por_sel;
     logic [1:0] bor_sel;
     logic [4:0] debounce;
+    logic [4:0] trim = 5'd0;
     logic       cmp;
     logic       sample;
     logic       sample_top;
@@ -34,6 +35,7 @@ module tb_ilitrip_ctrl;
     logic       vc_bat_mux;
     logic [7:0] out;
     logic       data_en;
+    logic [4:0] trim_q;
 
     ilitrip_ctrl dut (.*);
 

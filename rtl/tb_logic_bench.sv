@@ -27,6 +27,7 @@ module tb_logic_bench;
     logic [3:0] por_sel;
     logic [1:0] bor_sel;
     logic [4:0] debounce;
+    logic [4:0] trim = 5'd0;
     logic       soft_rst_n;
     logic       cnt_en;
     logic       eoc;
