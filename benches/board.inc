@@ -29,9 +29,11 @@ Rrst     rst_s  rst_n  1k
 * ---------------------------------------------------------------- cell, 10 Ohm
 Rcell    vcell_s vcell 10
 
-* ---------------------------------------------------------------- strap pins, 1 kOhm each
+* ---------------------------------------------------------------- strap and trim pins, 1 kOhm each
+* trim is the signed code, put on the pins as sign and magnitude
 .subckt strap_pins test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
-+ params: test_mode=0 channel=0 por=5 bor=1 debounce=1
++ trim4 trim3 trim2 trim1 trim0
++ params: test_mode=0 channel=0 por=5 bor=1 debounce=1 trim=0
 Vtest    s_test    0 {vdd*test_mode}
 Vtest_ch s_test_ch 0 {vdd*channel}
 Vpor3    s_por3    0 {vdd*(floor(por/8)-2*floor(por/16))}
@@ -45,6 +47,11 @@ Vdeb3    s_deb3    0 {vdd*(floor(debounce/8)-2*floor(debounce/16))}
 Vdeb2    s_deb2    0 {vdd*(floor(debounce/4)-2*floor(debounce/8))}
 Vdeb1    s_deb1    0 {vdd*(floor(debounce/2)-2*floor(debounce/4))}
 Vdeb0    s_deb0    0 {vdd*(debounce-2*floor(debounce/2))}
+Vtrim4   s_trim4   0 {vdd*(trim < 0 ? 1 : 0)}
+Vtrim3   s_trim3   0 {vdd*(floor(abs(trim)/8)-2*floor(abs(trim)/16))}
+Vtrim2   s_trim2   0 {vdd*(floor(abs(trim)/4)-2*floor(abs(trim)/8))}
+Vtrim1   s_trim1   0 {vdd*(floor(abs(trim)/2)-2*floor(abs(trim)/4))}
+Vtrim0   s_trim0   0 {vdd*(abs(trim)-2*floor(abs(trim)/2))}
 Rtest    s_test    test    1k
 Rtest_ch s_test_ch test_ch 1k
 Rpor3    s_por3    por3    1k
@@ -58,4 +65,9 @@ Rdeb3    s_deb3    deb3    1k
 Rdeb2    s_deb2    deb2    1k
 Rdeb1    s_deb1    deb1    1k
 Rdeb0    s_deb0    deb0    1k
+Rtrim4   s_trim4   trim4   1k
+Rtrim3   s_trim3   trim3   1k
+Rtrim2   s_trim2   trim2   1k
+Rtrim1   s_trim1   trim1   1k
+Rtrim0   s_trim0   trim0   1k
 .ends strap_pins

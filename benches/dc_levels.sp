@@ -28,10 +28,12 @@ Rpot_bot   vpot     0    r='200k*v(position)'
 Vtest_ch_src test_ch_s 0 pwl(0 0 7.1m 0 {7.1m+20n} {vdd})
 Rtest_ch     test_ch_s test_ch 1k
 Xstraps test test_ch_unused por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
++ trim4 trim3 trim2 trim1 trim0
 + strap_pins test_mode=1 channel=0 por=5 bor=1 debounce=1
 
 Xip vcell vpot vref vcm clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0
-+ deb4 deb3 deb2 deb1 deb0 soft_rst_n cnt_en eoc vc_bat_mux o7 o6 o5 o4 o3 o2 o1 o0 data_en
++ deb4 deb3 deb2 deb1 deb0 trim4 trim3 trim2 trim1 trim0
++ soft_rst_n cnt_en eoc vc_bat_mux o7 o6 o5 o4 o3 o2 o1 o0 data_en
 + vdd 0 ilitrip
 
 .save v(vcell) v(vpot) v(test_ch) v(soft_rst_n) v(cnt_en) v(eoc) v(vc_bat_mux)

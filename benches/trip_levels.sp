@@ -12,6 +12,7 @@ trip_levels: test mode, one cell level for the POR code and one for the BOR code
 * conversion 3 is read, and conversion 2 must agree with it.
 .param por_level = 0.8027
 .param bor_level = 0.9082
+.param trim_code = 0
 Vcell_src vcell_s 0 pwl(0 {por_level} 1.5m {por_level} 1.51m {bor_level})
 
 * ---------------------------------------------------------------- potentiometer, 200 kOhm on vref
@@ -21,10 +22,12 @@ Rpot_bot   vpot     0    120k
 
 * debounce 3 is overridden by test mode, which counts two codes
 Xstraps test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
-+ strap_pins test_mode=1 channel=0 por=5 bor=1 debounce=3
++ trim4 trim3 trim2 trim1 trim0
++ strap_pins test_mode=1 channel=0 por=5 bor=1 debounce=3 trim={trim_code}
 
 Xip vcell vpot vref vcm clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0
-+ deb4 deb3 deb2 deb1 deb0 soft_rst_n cnt_en eoc vc_bat_mux o7 o6 o5 o4 o3 o2 o1 o0 data_en
++ deb4 deb3 deb2 deb1 deb0 trim4 trim3 trim2 trim1 trim0
++ soft_rst_n cnt_en eoc vc_bat_mux o7 o6 o5 o4 o3 o2 o1 o0 data_en
 + vdd 0 ilitrip
 
 .save v(vcell) v(soft_rst_n) v(cnt_en) v(eoc) v(vc_bat_mux)

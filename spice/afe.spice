@@ -3,9 +3,11 @@
 * ---------------------------------------------------------------------------
 .subckt afe vcell vpot vref vcm
 + clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
++ trim4 trim3 trim2 trim1 trim0
 + clk_c rst_n_c test_c test_ch_c por3_c por2_c por1_c por0_c bor1_c bor0_c
-+ deb4_c deb3_c deb2_c deb1_c deb0_c
-+ sample sample_top cmp_en strobe d7 d6 d5 d4 d3 d2 d1 d0 mux_sel cmp
++ deb4_c deb3_c deb2_c deb1_c deb0_c trim4_c trim3_c trim2_c trim1_c trim0_c
++ sample sample_top cmp_en strobe d7 d6 d5 d4 d3 d2 d1 d0 mux_sel
++ trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 cmp
 + vdd vss
 
 * ---------------------------------------------------------------- signal path
@@ -17,7 +19,14 @@ Xdac        vin vref vcm top lsb sample_top_a sample_top_b
 +           input3 input3_b reference3_b ground3 input_dummy input_dummy_b ground_dummy
 +           reference2_b ground2 reference1_b ground1 reference0_b ground0 vdd vss cap_dac
 Xbias       cmp_en_a nbias vdd vss                          bias
-Xcomparator vcm top nbias strobe_a cmp_a vdd vss            comparator
+Xcomparator vcm top nbias strobe_a trim_p3 trim_p2 trim_p1 trim_p0
++           trim_n3 trim_n2 trim_n1 trim_n0 cmp_a vdd vss   comparator
+
+* ---------------------------------------------------------------- trim decode
+* static gates from the registered trim, so the controller's bridges drive
+* the decode cells directly
+Xtrim_decode trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
++           trim_p3 trim_p2 trim_p1 trim_p0 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss trim_decode
 
 * ---------------------------------------------------------------- plate drivers
 Xdrive7     d7_a sample_a sample_b input7 input7_b reference7_b ground7 vdd vss plate_driver
@@ -70,6 +79,11 @@ Xb_deb3       deb3       vss vss vdd vdd deb3_c       sky130_fd_sc_hd__buf_1
 Xb_deb2       deb2       vss vss vdd vdd deb2_c       sky130_fd_sc_hd__buf_1
 Xb_deb1       deb1       vss vss vdd vdd deb1_c       sky130_fd_sc_hd__buf_1
 Xb_deb0       deb0       vss vss vdd vdd deb0_c       sky130_fd_sc_hd__buf_1
+Xb_trim4      trim4      vss vss vdd vdd trim4_c      sky130_fd_sc_hd__buf_1
+Xb_trim3      trim3      vss vss vdd vdd trim3_c      sky130_fd_sc_hd__buf_1
+Xb_trim2      trim2      vss vss vdd vdd trim2_c      sky130_fd_sc_hd__buf_1
+Xb_trim1      trim1      vss vss vdd vdd trim1_c      sky130_fd_sc_hd__buf_1
+Xb_trim0      trim0      vss vss vdd vdd trim0_c      sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- wire loads between blocks
 * values for about 100 um of metal 2 at 0.1 fF/um unless noted
@@ -124,4 +138,19 @@ Cw_reference1_b   reference1_b   vss 5f
 Cw_ground1        ground1        vss 5f
 Cw_reference0_b   reference0_b   vss 5f
 Cw_ground0        ground0        vss 5f
+* controller to decode, about 100 um of metal 2 each
+Cw_trim_q4        trim_q4        vss 10f
+Cw_trim_q3        trim_q3        vss 10f
+Cw_trim_q2        trim_q2        vss 10f
+Cw_trim_q1        trim_q1        vss 10f
+Cw_trim_q0        trim_q0        vss 10f
+* decode to trim switch gates, about 50 um of metal 1 each
+Cw_trim_p3        trim_p3        vss 5f
+Cw_trim_p2        trim_p2        vss 5f
+Cw_trim_p1        trim_p1        vss 5f
+Cw_trim_p0        trim_p0        vss 5f
+Cw_trim_n3        trim_n3        vss 5f
+Cw_trim_n2        trim_n2        vss 5f
+Cw_trim_n1        trim_n1        vss 5f
+Cw_trim_n0        trim_n0        vss 5f
 .ends afe
