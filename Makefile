@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/ilitrip.sim.function/spec/function/tt
 
 .PHONY: setup cosim layout layout-png flow run test pytest logic signoff mismatch trip-levels crossings \
-        transfer trip-sigma record-plots tables clean
+        transfer trip-sigma record-plots trimmed-trip trim-mismatch trim-drift vin-kick tables clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -98,6 +98,28 @@ trip-sigma: setup layout
 # rewrites the committed model plots in doc/ from the two records above
 record-plots: setup
 	$(PYTHON) python/plots.py records --folder doc
+
+# the tester's trim search on the whole circuit at the locked corners, as in CI
+trimmed-trip: cosim layout
+	signoff sim signoff/ilitrip.toml trimmed_trip --corner tt,ss_cold,ff_hot -j 3 --out build/trimmed_trip
+
+# trim search and trip levels before and after trim on ten fixed-seed samples at tt
+trim-mismatch: cosim layout
+	signoff sim runs/trim_mismatch.toml trim_levels --corner tt --samples 10 -j 5 --out build/trim_mismatch
+	$(PYTHON) python/trim_records.py mismatch build/trim_mismatch
+
+# the code found at tt and 27 C, applied at -20 and 85 C
+trim-drift: cosim layout
+	signoff sim runs/trim_drift.toml trim_levels --corner tt --out build/trim_drift/tt
+	code=$$($(PYTHON) python/trim_records.py code build/trim_drift/tt) && \
+	signoff sim runs/trim_drift.toml trim_levels --corner tt_cold,tt_hot -j 2 --out build/trim_drift/temperature \
+	    --at trim_code=$$code
+	$(PYTHON) python/trim_records.py drift build/trim_drift
+
+# mux output kick with the cell at 0 and 1.5 V and the potentiometer at both rails
+vin-kick: cosim layout
+	signoff sim runs/vin_kick.toml vin_kick --corner ss_cold,ff_hot -j 4 \
+	    --at cell_level=0,1.5 --at pot_position=0,1 --out build/vin_kick
 
 # ---------------------------------------------------------------- generated tables
 tables:

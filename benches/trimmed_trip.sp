@@ -14,7 +14,7 @@ trimmed_trip: test mode, whole circuit, held cell levels at one trim code
 .param level3      = 0.9082
 .param level4      = 0.9082
 .param conversions = 2
-.csparam stop_time = {0.3m + 0.8m*conversions + 0.8m}
+.csparam stop_time = {0.32m + 0.8m*(conversions + 1)}
 
 * ---------------------------------------------------------------- cell levels
 * Conversion k starts at 0.3 ms + 0.8 ms x k and samples level k, so

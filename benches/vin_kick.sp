@@ -36,16 +36,14 @@ Xip vcell vpot vref vcm clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0
 .control
 tran 0.5u 3.5m 0 2u
 
-let half   = v(vdd)[0]/2
-let pot_on = v(xip.xafe.mux_sel_a) gt half
 let i_cell = @m.xip.xafe.xmux.xn0.msky130_fd_pr__nfet_01v8[id] + @m.xip.xafe.xmux.xp0.msky130_fd_pr__pfet_01v8[id]
 let i_pot  = @m.xip.xafe.xmux.xn1.msky130_fd_pr__nfet_01v8[id] + @m.xip.xafe.xmux.xp1.msky130_fd_pr__pfet_01v8[id]
-let cell_off = 1e9*i_cell*pot_on
-let pot_off  = 1e9*i_pot*(1 - pot_on)
-let cell_off_size = abs(cell_off)
-let pot_off_size  = abs(pot_off)
+let cell_na = 1e9*i_cell
+let pot_na  = 1e9*i_pot
+let cell_na_size = abs(cell_na)
+let pot_na_size  = abs(pot_na)
 
-* from the first sampling after the reset release to the end
+* extremes from the first sampling after the reset release to the end
 meas tran vin_min_v  min v(xip.xafe.vin) from=0.3m to=3.5m
 meas tran vin_max_v  max v(xip.xafe.vin) from=0.3m to=3.5m
 meas tran tap_min_v  min v(xip.xafe.tap) from=0.3m to=3.5m
@@ -53,20 +51,33 @@ meas tran tap_max_v  max v(xip.xafe.tap) from=0.3m to=3.5m
 meas tran vpot_min_v min v(vpot)         from=0.3m to=3.5m
 meas tran vpot_max_v max v(vpot)         from=0.3m to=3.5m
 
-* off-channel current in nA, and its charge in fC (nA x us)
-meas tran cell_off_peak_na max cell_off_size from=0.3m to=3.5m
-meas tran pot_off_peak_na  max pot_off_size  from=0.3m to=3.5m
-meas tran cell_off_charge  integ cell_off      from=0.3m to=3.5m
-meas tran pot_off_charge   integ pot_off       from=0.3m to=3.5m
-meas tran cell_off_moved   integ cell_off_size from=0.3m to=3.5m
-meas tran pot_off_moved    integ pot_off_size  from=0.3m to=3.5m
-let cell_off_charge_fc = 1e6*cell_off_charge
-let pot_off_charge_fc  = 1e6*pot_off_charge
-let cell_off_moved_fc  = 1e6*cell_off_moved
-let pot_off_moved_fc   = 1e6*pot_off_moved
-echo "cell_off_charge_fc = $&cell_off_charge_fc"
-echo "pot_off_charge_fc = $&pot_off_charge_fc"
-echo "cell_off_moved_fc = $&cell_off_moved_fc"
-echo "pot_off_moved_fc = $&pot_off_moved_fc"
+* off channel through each hold phase, from 5 us before sample falls to
+* 13 us before EOC, which leaves out the mux's own change of channel
+* Current is in nA, so its integral in nA s is 1e6 fC.
+let cell_charge = 0
+let cell_peak   = 0
+let pot_charge  = 0
+let pot_peak    = 0
+let conversion  = 0
+while conversion < 4
+  let from_time = 0.3m + 0.8m*conversion + 0.195m
+  let to_time   = 0.3m + 0.8m*conversion + 0.72m
+  if conversion = 0 or conversion = 2
+    meas tran charge integ pot_na from=$&from_time to=$&to_time
+    meas tran peak max pot_na_size from=$&from_time to=$&to_time
+    let pot_charge = pot_charge + 1e6*charge
+    let pot_peak = max(pot_peak, peak)
+  else
+    meas tran charge integ cell_na from=$&from_time to=$&to_time
+    meas tran peak max cell_na_size from=$&from_time to=$&to_time
+    let cell_charge = cell_charge + 1e6*charge
+    let cell_peak = max(cell_peak, peak)
+  end
+  let conversion = conversion + 1
+end
+echo "pot_off_charge_fc = $&pot_charge"
+echo "pot_off_peak_na = $&pot_peak"
+echo "cell_off_charge_fc = $&cell_charge"
+echo "cell_off_peak_na = $&cell_peak"
 .endc
 .end
