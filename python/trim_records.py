@@ -87,9 +87,11 @@ def drift(folder):
     worst = 0.0
     temperatures = runs_of(folder / "temperature")
     for corner, temperature in (("tt_cold", -20), ("tt_hot", 85)):
-        if corner not in temperatures:
-            raise MeasurementError(f"no {corner} run under {folder / 'temperature'}")
-        record = read_record(temperatures[corner])
+        # a run with --at trim_code=N is named after the corner and the code
+        found = [path for name, path in temperatures.items() if re.fullmatch(rf"{corner}(_trim_code_[-0-9.]+)?", name)]
+        if len(found) != 1:
+            raise MeasurementError(f"{len(found)} {corner} runs under {folder / 'temperature'}, 1 expected")
+        record = read_record(found[0])
         if record["trim_code"] != code:
             raise MeasurementError(f"{corner} ran at code {record['trim_code']}, not the {code} found at 27 C")
         found = {threshold: trip["from_transition_lsb"] for threshold, trip in trips(record, "trimmed").items()}

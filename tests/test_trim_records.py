@@ -59,7 +59,7 @@ def test_unfinished_record_fails(tmp_path):
 # ---------------------------------------------------------------- drift
 def drift_runs(base, cold_bor, cold_code=3):
     write(base / "tt" / "spec" / "trim_levels" / "tt", 3, (-0.2, -0.3), (-0.02, -0.05))
-    write(base / "temperature" / "spec" / "trim_levels" / "tt_cold", cold_code, (None, None), (-0.1, cold_bor))
+    write(base / "temperature" / "spec" / "trim_levels" / "tt_cold_trim_code_3.0", cold_code, (None, None), (-0.1, cold_bor))
     write(base / "temperature" / "spec" / "trim_levels" / "tt_hot", 3, (None, None), (0.06, 0.04))
 
 
