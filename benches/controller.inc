@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * controller.inc    ilitrip_ctrl through d_cosim, with analog pins
 * ---------------------------------------------------------------------------
-.subckt controller clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0 cmp
+.subckt controller clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
++  trim4 trim3 trim2 trim1 trim0 cmp
 +  sample sample_top cmp_en strobe d7 d6 d5 d4 d3 d2 d1 d0 mux_sel soft_rst_n cnt_en eoc vc_bat_mux
-+  o7 o6 o5 o4 o3 o2 o1 o0 data_en vdd vss
++  o7 o6 o5 o4 o3 o2 o1 o0 data_en trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd vss
 
 * ---------------------------------------------------------------------------
 * Bridge and controller models
@@ -24,18 +25,20 @@
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-Abridge_in  [clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0 cmp]
+Abridge_in  [clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
++            trim4 trim3 trim2 trim1 trim0 cmp]
 +           [clk_d rst_n_d test_d test_ch_d por3_d por2_d por1_d por0_d bor1_d bor0_d
-+            deb4_d deb3_d deb2_d deb1_d deb0_d cmp_d]  logic_in
++            deb4_d deb3_d deb2_d deb1_d deb0_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_d]  logic_in
 
 * ---------------------------------------------------------------------------
 * Controller
 * ---------------------------------------------------------------------------
 Acontroller [clk_d rst_n_d test_d test_ch_d por3_d por2_d por1_d por0_d bor1_d bor0_d
-+            deb4_d deb3_d deb2_d deb1_d deb0_d cmp_d]
++            deb4_d deb3_d deb2_d deb1_d deb0_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_d]
 +           [sample_d sample_top_d cmp_en_d strobe_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +            mux_sel_d soft_rst_n_d cnt_en_d eoc_d vc_bat_mux_d
-+            o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d data_en_d]  ilitrip_cosim
++            o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d data_en_d
++            trim_q4_d trim_q3_d trim_q2_d trim_q1_d trim_q0_d]  ilitrip_cosim
 
 * ---------------------------------------------------------------------------
 * Outputs
@@ -44,10 +47,12 @@ Acontroller [clk_d rst_n_d test_d test_ch_d por3_d por2_d por1_d por0_d bor1_d b
 * connects to nothing inside.
 Abridge_out [sample_d sample_top_d cmp_en_d strobe_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +            mux_sel_d soft_rst_n_d cnt_en_d eoc_d vc_bat_mux_d
-+            o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d data_en_d]
++            o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d data_en_d
++            trim_q4_d trim_q3_d trim_q2_d trim_q1_d trim_q0_d]
 +           [sample sample_top cmp_en strobe d7 d6 d5 d4 d3 d2 d1 d0
 +            mux_sel soft_rst_n cnt_en eoc vc_bat_mux
-+            o7 o6 o5 o4 o3 o2 o1 o0 data_en]  logic_out
++            o7 o6 o5 o4 o3 o2 o1 o0 data_en
++            trim_q4 trim_q3 trim_q2 trim_q1 trim_q0]  logic_out
 
 * ---------------------------------------------------------------------------
 * Wire loads
@@ -68,5 +73,10 @@ Cw_deb3     deb3     vss  5f
 Cw_deb2     deb2     vss  5f
 Cw_deb1     deb1     vss  5f
 Cw_deb0     deb0     vss  5f
+Cw_trim4    trim4    vss  5f
+Cw_trim3    trim3    vss  5f
+Cw_trim2    trim2    vss  5f
+Cw_trim1    trim1    vss  5f
+Cw_trim0    trim0    vss  5f
 Cw_cmp      cmp      vss  5f
 .ends controller

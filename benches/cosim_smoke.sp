@@ -34,6 +34,13 @@ Rdeb2      0          deb2     1k
 Rdeb1      0          deb1     1k
 Rdeb0      0          deb0     1k
 
+* Trim word 22 (minus 6), which the stand-in comparator ignores
+Rtrim4     strap_high trim4    1k
+Rtrim3     0          trim3    1k
+Rtrim2     strap_high trim2    1k
+Rtrim1     strap_high trim1    1k
+Rtrim0     0          trim0    1k
+
 * ---------------------------------------------------------------------------
 * Stand-in comparator
 * ---------------------------------------------------------------------------
@@ -51,9 +58,10 @@ Rcompare   cmp_source cmp    1k
 * ---------------------------------------------------------------------------
 * Controller
 * ---------------------------------------------------------------------------
-Xcontroller clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0 cmp
+Xcontroller clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 deb1 deb0
++  trim4 trim3 trim2 trim1 trim0 cmp
 +  sample sample_top cmp_en strobe d7 d6 d5 d4 d3 d2 d1 d0 mux_sel soft_rst_n cnt_en eoc vc_bat_mux
-+  o7 o6 o5 o4 o3 o2 o1 o0 data_en vdd 0  controller
++  o7 o6 o5 o4 o3 o2 o1 o0 data_en trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd 0  controller
 
 * ---------------------------------------------------------------------------
 * Measurement
@@ -61,6 +69,7 @@ Xcontroller clk rst_n test test_ch por3 por2 por1 por0 bor1 bor0 deb4 deb3 deb2 
 .control
 save clk rst_n sample sample_top cmp_en strobe cmp d7 d6 d5 d4 d3 d2 d1 d0
 +    mux_sel soft_rst_n cnt_en eoc vc_bat_mux o7 o6 o5 o4 o3 o2 o1 o0 data_en
++    trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 tran 0.5u 3m
 
 * Codes read as numbers. The word operators stand in for < and >, which the
@@ -72,6 +81,8 @@ let dac_code = 128 * (v(d7) gt half) + 64 * (v(d6) gt half) + 32 * (v(d5) gt hal
 let out_code = 128 * (v(o7) gt half) + 64 * (v(o6) gt half) + 32 * (v(o5) gt half)
 +            + 16 * (v(o4) gt half) + 8 * (v(o3) gt half) + 4 * (v(o2) gt half)
 +            + 2 * (v(o1) gt half) + (v(o0) gt half)
+let trim_code = 16 * (v(trim_q4) gt half) + 8 * (v(trim_q3) gt half) + 4 * (v(trim_q2) gt half)
++             + 2 * (v(trim_q1) gt half) + (v(trim_q0) gt half)
 
 * End of each conversion
 meas tran eoc1_rise when v(eoc)=0.9 rise=1
@@ -100,6 +111,9 @@ meas tran mux_volts_second find v(mux_sel) at=$&t2
 meas tran out_after_first find out_code at=$&t1
 meas tran out_after_second find out_code at=$&t2
 meas tran out_after_third find out_code at=$&t3
+let t0 = eoc1_rise - 100u
+meas tran trim_before_first find trim_code at=$&t0
+meas tran trim_after_first find trim_code at=$&t1
 
 * Figures
 let channel_first = channel_volts_first gt half
@@ -120,6 +134,8 @@ echo "out_after_first = $&out_after_first"
 echo "out_after_second = $&out_after_second"
 echo "out_after_third = $&out_after_third"
 echo "data_en_cycles = $&data_en_cycles"
+echo "trim_before_first = $&trim_before_first"
+echo "trim_after_first = $&trim_after_first"
 
 * Expected values, in one expression, so a missing figure leaves the count
 * unset and the make target fails
@@ -127,7 +143,7 @@ let failures = (cell_code_first ne 142) + (pot_code ne 85) + (cell_code_second n
 +   + (abs(period_cycles - 12) gt 0.01) + (abs(eoc_cycles - 1) gt 0.01) + (strobes_first ne 8)
 +   + (channel_first ne 0) + (channel_second ne 1) + (mux_after_first ne 1) + (mux_after_second ne 0)
 +   + (out_after_first ne 0) + (out_after_second ne 85) + (out_after_third ne 85)
-+   + (abs(data_en_cycles - 7) gt 0.01)
++   + (abs(data_en_cycles - 7) gt 0.01) + (trim_before_first ne 0) + (trim_after_first ne 22)
 echo "smoke_failures = $&failures"
 .endc
 .end

@@ -115,7 +115,7 @@ module ilitrip_ctrl (
     assign strobe     = strobe_set ^ strobe_clear;
 
     // -----------------------------------------------------------------------
-    // Strap registers
+    // Strap and trim registers
     // -----------------------------------------------------------------------
 
     logic       straps_loaded;
@@ -125,9 +125,8 @@ module ilitrip_ctrl (
     logic [4:0] debounce_reg;
     logic       mode_change;
 
-    // The trim is registered with the straps, so a fuse change never lands
-    // inside a conversion.
-
+    // The trim loads with the straps on the edge that ends the last bit, so a
+    // fuse change never reaches the preamplifier inside a conversion.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             straps_loaded <= 1'b0;
