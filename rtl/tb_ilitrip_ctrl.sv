@@ -96,6 +96,7 @@ module tb_ilitrip_ctrl;
     bit   monitor_test;
     bit   monitor_load;
     logic [7:0] monitor_out;
+    logic [4:0] monitor_trim;
 
     task automatic expect_signal(string name, logic [7:0] actual, logic [7:0] wanted, bit high);
         if (actual !== wanted) begin
@@ -123,6 +124,7 @@ module tb_ilitrip_ctrl;
             monitor_test   = 1'b0;
             monitor_load   = 1'b0;
             monitor_out    = 8'h00;
+            monitor_trim   = 5'd0;
         end else if (high) begin
             if (monitor_wait > 0) begin
                 monitor_wait--;
@@ -146,6 +148,7 @@ module tb_ilitrip_ctrl;
             expect_signal("cnt_en",     {7'd0, cnt_en},     8'd0, high);
             expect_signal("dac",        dac,                8'd0, high);
             expect_signal("out",        out,                8'd0, high);
+            expect_signal("trim_q",     {3'd0, trim_q},     8'd0, high);
             return;
         end
 
@@ -168,8 +171,10 @@ module tb_ilitrip_ctrl;
             if (monitor_load) monitor_out = 8'(held_code);
             monitor_loaded = 1'b1;
             monitor_test   = test;
+            monitor_trim   = trim;
         end
         expect_signal("out", out, monitor_out, high);
+        expect_signal("trim_q", {3'd0, trim_q}, {3'd0, monitor_trim}, high);
     endtask
 
     always @(posedge clk) begin
@@ -194,6 +199,37 @@ module tb_ilitrip_ctrl;
         if (last_soft_rst_n === 1'b0 && soft_rst_n === 1'b1) releases++;
         if (last_soft_rst_n === 1'b1 && soft_rst_n === 1'b0) asserts++;
         last_soft_rst_n = soft_rst_n;
+    end
+
+    // -----------------------------------------------------------------------
+    // Trim watch
+    // -----------------------------------------------------------------------
+
+    // trim_q at every strobe of the latest conversion, which is what the
+    // preamplifier's loads see while each bit is decided
+    int         decisions;
+    logic [4:0] decision_trim;
+    bit         decision_steady;
+
+    always @(posedge sample) decisions = 0;
+
+    always @(posedge strobe) begin
+        if (decisions == 0) begin
+            decision_trim   = trim_q;
+            decision_steady = 1'b1;
+        end else begin
+            decision_steady &= (trim_q === decision_trim);
+        end
+        decisions++;
+    end
+
+    // The register may move only with eoc, on the edge that ends the last bit,
+    // or with rst_n
+    int trim_strays;
+
+    always @(trim_q) begin
+        #1;
+        if (rst_n === 1'b1 && eoc !== 1'b1) trim_strays++;
     end
 
     // -----------------------------------------------------------------------
@@ -230,6 +266,12 @@ module tb_ilitrip_ctrl;
         #STRAP_DELAY;
     endtask
 
+    task automatic check_decisions(string name, logic [4:0] word);
+        check(name, decisions == 8 && decision_steady && decision_trim === word,
+              $sformatf("%0d strobes, trim_q %0d, steady %b, expected %0d", decisions, decision_trim,
+                        decision_steady, word));
+    endtask
+
     // -----------------------------------------------------------------------
     // Cases
     // -----------------------------------------------------------------------
@@ -253,23 +295,27 @@ module tb_ilitrip_ctrl;
         // Forcing the synchroniser and the released flop to 1 or X stands
         // in for a supply ramp that powers them up in any state.
         #1;
-        check("R4: soft_rst_n at time zero", soft_rst_n === 1'b0, $sformatf("soft_rst_n %b", soft_rst_n));
+        check("R4: soft_rst_n at time zero", soft_rst_n === 1'b0 && trim_q === 5'd0,
+              $sformatf("soft_rst_n %b, trim_q %b", soft_rst_n, trim_q));
         force dut.reset_pipe = 2'bxx;
         force dut.released = 1'bx;
         #10;
-        check("R4: flops unknown", soft_rst_n === 1'b0, $sformatf("soft_rst_n %b", soft_rst_n));
+        check("R4: flops unknown", soft_rst_n === 1'b0 && trim_q === 5'd0,
+              $sformatf("soft_rst_n %b, trim_q %b", soft_rst_n, trim_q));
         force dut.reset_pipe = 2'b11;
         force dut.released = 1'b1;
         #10;
-        check("R4: flops released", soft_rst_n === 1'b0, $sformatf("soft_rst_n %b", soft_rst_n));
+        check("R4: flops released", soft_rst_n === 1'b0 && trim_q === 5'd0,
+              $sformatf("soft_rst_n %b, trim_q %b", soft_rst_n, trim_q));
         release dut.reset_pipe;
         release dut.released;
         repeat (2) @(posedge clk);
         #SETTLE;
         check("R4: outputs known in reset",
               ^{sample, sample_top, cmp_en, strobe, dac, mux_sel, soft_rst_n, cnt_en, eoc,
-                vc_bat_mux, out, data_en} !== 1'bx, "an output is unknown");
-        check("R4: soft_rst_n low in reset", soft_rst_n === 1'b0, $sformatf("soft_rst_n %b", soft_rst_n));
+                vc_bat_mux, out, data_en, trim_q} !== 1'bx, "an output is unknown");
+        check("R4: soft_rst_n low in reset", soft_rst_n === 1'b0 && trim_q === 5'd0,
+              $sformatf("soft_rst_n %b, trim_q %b", soft_rst_n, trim_q));
 
         // ---------------------------------------------------------------
         // S2, the first EOC only loads the straps
@@ -495,6 +541,92 @@ module tb_ilitrip_ctrl;
               $sformatf("cnt_en %b, soft_rst_n %b", cnt_en, soft_rst_n));
         repeat (4) next_eoc();
         end_case("test mode");
+
+        // ---------------------------------------------------------------
+        // Trim register
+        // ---------------------------------------------------------------
+        // The word is set while rst_n is low, so the first conversion shows
+        // the register's reset value.
+        begin_case();
+        set_straps(5, 1, 0, 1'b0, 1'b0);
+        cell_code    = code_of_mv(930.0);
+        pot_code     = 60;
+        trim         = 5'd9;
+        trim_strays  = 0;
+        reset_controller();
+        check("trim: 0 after rst_n", trim_q === 5'd0, $sformatf("trim_q %0d", trim_q));
+        next_eoc();
+        check_decisions("trim: first conversion decided at 0", 5'd0);
+        check("trim: loaded at the first EOC", trim_q === 5'd9, $sformatf("trim_q %0d", trim_q));
+        next_eoc();
+        check_decisions("trim: next conversion decided at +9", 5'd9);
+
+        // Two changes inside one conversion
+        mid_conversion();
+        trim = 5'd22;
+        repeat (3) @(negedge clk);
+        #STRAP_DELAY;
+        check("trim: held inside a conversion", trim_q === 5'd9, $sformatf("trim_q %0d", trim_q));
+        trim = 5'd13;
+        next_eoc();
+        check_decisions("trim: changes inside a conversion not used in it", 5'd9);
+        check("trim: word present at the EOC loaded", trim_q === 5'd13, $sformatf("trim_q %0d", trim_q));
+        next_eoc();
+        check_decisions("trim: new word used from the next conversion", 5'd13);
+
+        // Every word, each written in the EOC cycle just after the load
+        ok = 1'b1;
+        for (int word = 0; word < 32; word++) begin
+            trim = 5'(word);
+            next_eoc();
+            ok &= (trim_q === 5'(word)) && (decisions == 8) && decision_steady;
+            ok &= (decision_trim === ((word == 0) ? 5'd13 : 5'(word - 1)));
+        end
+        check("trim: all 32 words loaded at the next EOC", ok,
+              $sformatf("trim_q %0d, decided at %0d", trim_q, decision_trim));
+
+        // Test mode entered and left, and a change while in it
+        trim = 5'd27;
+        next_eoc();
+        mid_conversion();
+        test = 1'b1;
+        ok = 1'b1;
+        repeat (4) begin
+            next_eoc();
+            ok &= (trim_q === 5'd27) && (decisions == 8) && decision_steady && (decision_trim === 5'd27);
+        end
+        check("trim: held through test mode entry", ok,
+              $sformatf("trim_q %0d, decided at %0d", trim_q, decision_trim));
+        mid_conversion();
+        trim = 5'd3;
+        next_eoc();
+        check_decisions("trim: change in test mode not used in its conversion", 5'd27);
+        next_eoc();
+        check_decisions("trim: change in test mode used from the next conversion", 5'd3);
+        mid_conversion();
+        test = 1'b0;
+        ok = 1'b1;
+        repeat (4) begin
+            next_eoc();
+            ok &= (trim_q === 5'd3) && (decisions == 8) && decision_steady && (decision_trim === 5'd3);
+        end
+        check("trim: held through test mode exit", ok,
+              $sformatf("trim_q %0d, decided at %0d", trim_q, decision_trim));
+
+        // rst_n inside a conversion, with the word still on the pins
+        mid_conversion();
+        rst_n = 1'b0;
+        #10;
+        check("trim: cleared at once by rst_n", trim_q === 5'd0, $sformatf("trim_q %0d", trim_q));
+        repeat (3) @(negedge clk);
+        #STRAP_DELAY;
+        rst_n = 1'b1;
+        next_eoc();
+        check_decisions("trim: first conversion after rst_n decided at 0", 5'd0);
+        check("trim: reloaded at the first EOC after rst_n", trim_q === 5'd3, $sformatf("trim_q %0d", trim_q));
+        check("trim: register moved only at an EOC or by rst_n", trim_strays == 0,
+              $sformatf("%0d changes elsewhere", trim_strays));
+        end_case("trim");
 
         $display("logic directed: %0d passed, %0d failed", passed, failed);
         $finish(0);

@@ -13,6 +13,8 @@ module tb_logic_bench;
     localparam real     VREF        = 0.9;
     localparam real     CELL_SCALE  = VREF / GAIN;
     localparam int      EOC_GUARD   = 40;         // cycles without an EOC that end the run
+    localparam real     CELL_OVER   = 1.6;        // 17 LSB above full scale
+    localparam real     POT_OVER    = 1.0;        // 28 LSB above full scale
 
     // -----------------------------------------------------------------------
     // Device under test
@@ -95,6 +97,7 @@ module tb_logic_bench;
     logic [7:0] reference_out;
     bit         reference_data_en;
     bit         reference_cnt_en;
+    logic [4:0] reference_trim;
 
     // Two rising edges pass through the reset synchroniser before the
     // first conversion starts.
@@ -118,6 +121,7 @@ module tb_logic_bench;
         reference_out        = 8'h00;
         reference_data_en    = 1'b0;
         reference_cnt_en     = 1'b0;
+        reference_trim       = 5'd0;
     endtask
 
     task automatic reference_straps();
@@ -125,6 +129,7 @@ module tb_logic_bench;
         reference_por   = threshold_code(700.0 + 20.0 * por_sel);
         reference_bor   = threshold_code(880.0 + 30.0 * bor_sel);
         reference_count = test ? 2 : debounce + 1;
+        reference_trim  = trim;
     endtask
 
     task automatic reference_monitor(int code);
@@ -240,6 +245,7 @@ module tb_logic_bench;
         compare_field("vc_bat_mux", {7'd0, vc_bat_mux}, {7'd0, reference_vc_bat_mux});
         compare_field("out",        out,                reference_out);
         compare_field("data_en",    {7'd0, data_en},    {7'd0, reference_data_en});
+        compare_field("trim_q",     {3'd0, dut.ctrl.trim_q}, {3'd0, reference_trim});
     endtask
 
     always @(posedge clk) begin
@@ -256,6 +262,34 @@ module tb_logic_bench;
     always @(negedge rst_n) begin
         #10;
         compare_outputs();
+    end
+
+    // -----------------------------------------------------------------------
+    // Trim watch
+    // -----------------------------------------------------------------------
+
+    // The registered trim at every strobe of the latest conversion
+    int         decisions;
+    logic [4:0] decision_trim;
+    bit         decision_steady;
+
+    always @(posedge dut.sample) decisions = 0;
+
+    always @(posedge dut.strobe) begin
+        if (decisions == 0) begin
+            decision_trim   = dut.ctrl.trim_q;
+            decision_steady = 1'b1;
+        end else begin
+            decision_steady &= (dut.ctrl.trim_q === decision_trim);
+        end
+        decisions++;
+    end
+
+    int trim_strays;
+
+    always @(dut.ctrl.trim_q) begin
+        #1;
+        if (rst_n === 1'b1 && eoc !== 1'b1) trim_strays++;
     end
 
     // -----------------------------------------------------------------------
@@ -333,6 +367,12 @@ module tb_logic_bench;
     task automatic hold_cell(int code, int count);
         vcell = cell_level(code);
         cell_codes(count);
+    endtask
+
+    task automatic check_decisions(string name, logic [4:0] word);
+        check(name, decisions == 8 && decision_steady && decision_trim === word,
+              $sformatf("%0d strobes, trim_q %0d, steady %b, expected %0d", decisions, decision_trim,
+                        decision_steady, word));
     endtask
 
     // -----------------------------------------------------------------------
@@ -750,6 +790,99 @@ module tb_logic_bench;
             end
             next_eoc();
         end
+        end_case();
+
+        // ---------------------------------------------------------------
+        // Trim register
+        // ---------------------------------------------------------------
+        // Both inputs sit above full scale, so every code is 255 whatever
+        // the trim does to the comparator, and only the register is judged.
+        begin_case("trim loaded at each EOC");
+        set_straps(5, 1, 0, 1'b0, 1'b0);
+        vcell       = CELL_OVER;
+        vpot        = POT_OVER;
+        trim        = 5'd9;
+        trim_strays = 0;
+        reset_controller();
+        at_cycle(5);
+        check("0 after rst_n, through the first conversion", dut.ctrl.trim_q === 5'd0,
+              $sformatf("trim_q %0d", dut.ctrl.trim_q));
+        next_eoc();
+        check_decisions("first conversion decided at 0", 5'd0);
+        check("loaded at the first EOC", dut.ctrl.trim_q === 5'd9, $sformatf("trim_q %0d", dut.ctrl.trim_q));
+        next_eoc();
+        check_decisions("next conversion decided at +9", 5'd9);
+
+        at_cycle(4);
+        trim = 5'd22;
+        at_cycle(8);
+        check("held inside a conversion", dut.ctrl.trim_q === 5'd9, $sformatf("trim_q %0d", dut.ctrl.trim_q));
+        trim = 5'd13;
+        next_eoc();
+        check_decisions("changes inside a conversion not used in it", 5'd9);
+        check("word present at the EOC loaded", dut.ctrl.trim_q === 5'd13,
+              $sformatf("trim_q %0d", dut.ctrl.trim_q));
+        next_eoc();
+        check_decisions("new word used from the next conversion", 5'd13);
+
+        // Each word written at a random cycle of the conversion before its EOC
+        ok = 1'b1;
+        for (int word = 0; word < 32; word++) begin
+            at_cycle(3 + $unsigned($random(seed)) % 8);
+            trim = 5'(word);
+            next_eoc();
+            ok &= (dut.ctrl.trim_q === 5'(word)) && (decisions == 8) && decision_steady;
+            ok &= (decision_trim === ((word == 0) ? 5'd13 : 5'(word - 1)));
+        end
+        check("all 32 words loaded at their EOC", ok,
+              $sformatf("trim_q %0d, decided at %0d", dut.ctrl.trim_q, decision_trim));
+        end_case();
+
+        begin_case("trim through test mode");
+        trim = 5'd27;
+        next_eoc();
+        at_cycle(6);
+        test = 1'b1;
+        ok = 1'b1;
+        repeat (4) begin
+            next_eoc();
+            ok &= (dut.ctrl.trim_q === 5'd27) && (decisions == 8) && decision_steady &&
+                  (decision_trim === 5'd27);
+        end
+        check("held through test mode entry", ok && out === 8'd255,
+              $sformatf("trim_q %0d, decided at %0d, out %0d", dut.ctrl.trim_q, decision_trim, out));
+        at_cycle(7);
+        trim = 5'd3;
+        next_eoc();
+        check_decisions("change in test mode not used in its conversion", 5'd27);
+        next_eoc();
+        check_decisions("change in test mode used from the next conversion", 5'd3);
+        at_cycle(9);
+        test = 1'b0;
+        ok = 1'b1;
+        repeat (4) begin
+            next_eoc();
+            ok &= (dut.ctrl.trim_q === 5'd3) && (decisions == 8) && decision_steady &&
+                  (decision_trim === 5'd3);
+        end
+        check("held through test mode exit", ok, $sformatf("trim_q %0d, decided at %0d", dut.ctrl.trim_q,
+                                                          decision_trim));
+        end_case();
+
+        begin_case("trim after rst_n");
+        at_cycle(5);
+        rst_n = 1'b0;
+        #10;
+        check("cleared at once by rst_n", dut.ctrl.trim_q === 5'd0, $sformatf("trim_q %0d", dut.ctrl.trim_q));
+        repeat (3) @(negedge clk);
+        #STRAP_DELAY;
+        rst_n = 1'b1;
+        next_eoc();
+        check_decisions("first conversion after rst_n decided at 0", 5'd0);
+        check("reloaded at the first EOC after rst_n", dut.ctrl.trim_q === 5'd3,
+              $sformatf("trim_q %0d", dut.ctrl.trim_q));
+        check("register moved only at an EOC or by rst_n", trim_strays == 0,
+              $sformatf("%0d changes elsewhere", trim_strays));
         end_case();
 
         finish_run();

@@ -9,7 +9,7 @@ module tb_logic_reset;
     localparam realtime HALF_PERIOD = 33333.333;  // 15 kHz
     localparam realtime SETTLE      = 1000.0;     // sample point after an edge
     localparam realtime STRAP_DELAY = 5000.0;     // rst_n moves after a falling edge
-    localparam int      OUTPUTS     = 12;
+    localparam int      OUTPUTS     = 13;
 
     logic clk;
 
@@ -39,6 +39,7 @@ module tb_logic_reset;
     logic vc_bat_mux [2];
     logic [7:0] out [2];
     logic data_en [2];
+    logic [4:0] trim_q [2];
     string instance_name [2] = '{"ramp", "running"};
 
     for (genvar i = 0; i < 2; i++) begin : controller
@@ -50,6 +51,7 @@ module tb_logic_reset;
             .por_sel    (4'd5),
             .bor_sel    (2'd1),
             .debounce   (5'd0),
+            .trim       (5'd22),
             .cmp        (cmp[i]),
             .sample     (sample[i]),
             .sample_top (sample_top[i]),
@@ -62,7 +64,8 @@ module tb_logic_reset;
             .eoc        (eoc[i]),
             .vc_bat_mux (vc_bat_mux[i]),
             .out        (out[i]),
-            .data_en    (data_en[i])
+            .data_en    (data_en[i]),
+            .trim_q     (trim_q[i])
         );
 
         // The latch holds nothing known before its first strobe.
@@ -76,7 +79,8 @@ module tb_logic_reset;
     bit    unknown [2][OUTPUTS];
     bit    watching [2];
     string output_name [OUTPUTS] = '{"sample", "sample_top", "cmp_en", "strobe", "dac", "mux_sel",
-                                     "soft_rst_n", "cnt_en", "eoc", "vc_bat_mux", "out", "data_en"};
+                                     "soft_rst_n", "cnt_en", "eoc", "vc_bat_mux", "out", "data_en",
+                                     "trim_q"};
 
     task automatic mark(int i, int index, logic [7:0] value);
         if (^value === 1'bx && !unknown[i][index]) begin
@@ -99,6 +103,7 @@ module tb_logic_reset;
         mark(i, 9,  {7'd0, vc_bat_mux[i]});
         mark(i, 10, out[i]);
         mark(i, 11, {7'd0, data_en[i]});
+        mark(i, 12, {3'd0, trim_q[i]});
     endtask
 
     // soft_rst_n must be 0 whenever rst_n is, from its first instant, so
