@@ -18,8 +18,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ---------------------------------------------------------------- port groups
-set board_inputs [get_ports {rst_n test test_ch por_sel[*] bor_sel[*] debounce[*]}]
-set front_end_outputs [get_ports {sample sample_top cmp_en strobe dac[*] mux_sel}]
+set board_inputs [get_ports {rst_n test test_ch por_sel[*] bor_sel[*] debounce[*] trim[*]}]
+set front_end_outputs [get_ports {sample sample_top cmp_en strobe dac[*] mux_sel trim_q[*]}]
 set soc_outputs [get_ports {soft_rst_n cnt_en eoc vc_bat_mux out[*] data_en}]
 
 # ---------------------------------------------------------------- drivers and loads
@@ -32,11 +32,11 @@ set_load 0.010 $soc_outputs
 
 # ---------------------------------------------------------------- port budgets
 # Delays count from the mean clock arrival at the registers once the tree is
-# built. The straps are static and rst_n is asynchronous, so both get half a
-# period. cmp settles within 1 us of the falling edge that raises strobe.
-# Every output must settle by 1 us after the falling edge that follows its
-# launch, so a pulse that starts at that edge (strobe, sample_top) leaves the
-# comparator and the top plate all but 1 us of the phase.
+# built. The straps and the trim are static and rst_n is asynchronous, so all
+# of them get half a period. cmp settles within 1 us of the falling edge that
+# raises strobe. Every output must settle by 1 us after the falling edge that
+# follows its launch, so a pulse that starts at that edge (strobe, sample_top)
+# leaves the comparator and the top plate all but 1 us of the phase.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
