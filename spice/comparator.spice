@@ -15,8 +15,8 @@ XMinn      pre_p    inn      tail     vss  sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7
 
 * loads
 * 3 MOhm for a gain of 13 and a 0.6 V drop, 1050 um2 each for 0.063 % mismatch
-Xload_n    vdd      pre_n    vss      sky130_fd_pr__res_high_po w=0.35 l=3010
-Xload_p    vdd      pre_p    vss      sky130_fd_pr__res_high_po w=0.35 l=3010
+Xload_n    vdd      pre_n    vss      sky130_fd_pr__res_high_po_0p35 l=3010
+Xload_p    vdd      pre_p    vss      sky130_fd_pr__res_high_po_0p35 l=3010
 
 * wire loads, preamplifier to latch
 Cwpre_p    pre_p    vss      2f

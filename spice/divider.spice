@@ -8,11 +8,11 @@
 * w 0.69 um  unit mismatch 2.06 %/sqrt(0.69 x 1273) = 0.07 %, gain sigma 0.026 %
 * l 1273 um  1845 squares at 325 Ohm/sq, 600 kOhm a unit, 3 MOhm in all
 * 0.47 uA from a 1.4 V cell, tap source resistance 0.72 MOhm
-XRT1 vcell top1  vss sky130_fd_pr__res_high_po w=0.69 l=1273
-XRT2 top1  tap   vss sky130_fd_pr__res_high_po w=0.69 l=1273
-XRB1 tap   bot1  vss sky130_fd_pr__res_high_po w=0.69 l=1273
-XRB2 bot1  bot2  vss sky130_fd_pr__res_high_po w=0.69 l=1273
-XRB3 bot2  vss   vss sky130_fd_pr__res_high_po w=0.69 l=1273
+XRT1 vcell top1  vss sky130_fd_pr__res_high_po_0p69 l=1273
+XRT2 top1  tap   vss sky130_fd_pr__res_high_po_0p69 l=1273
+XRB1 tap   bot1  vss sky130_fd_pr__res_high_po_0p69 l=1273
+XRB2 bot1  bot2  vss sky130_fd_pr__res_high_po_0p69 l=1273
+XRB3 bot2  vss   vss sky130_fd_pr__res_high_po_0p69 l=1273
 
 * ---------------------------------------------------------------- tap decoupling
 * 600 um2 of gate at 8.3 fF/um2 is 5 pF in inversion, about 1.3 pF in depletion
