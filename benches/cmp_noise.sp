@@ -24,7 +24,8 @@ Xbuf_st  st_in   0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- device under test
 Xbias  cmp_en nbias vdd 0 bias
-Xcmp   inp inn nbias strobe out vdd 0 comparator
+* trim at code 0, every segment shorted
+Xcmp   inp inn nbias strobe 0 0 0 0 0 0 0 0 out vdd 0 comparator
 Xload  out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2
 
 .control
