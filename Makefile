@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/ilitrip.sim.function/spec/function/tt
 
 .PHONY: setup cosim layout layout-png flow run test pytest logic signoff mismatch trip-levels crossings \
-        transfer trip-sigma record-plots tables clean
+        transfer trip-sigma strobe-kick record-plots tables clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -94,6 +94,12 @@ transfer: setup layout
 
 trip-sigma: setup layout
 	$(PYTHON) python/model_records.py trips --jobs 6 --samples 200
+
+# strobe kick on the pre nodes, the trim switches and a floating top node, on
+# the schematic
+strobe-kick: setup layout
+	signoff sim runs/strobe_kick.toml strobe_kick --corner tt,ss_cold,ff_hot,ff_hot_lowvdd -j 2 \
+	    --out build/strobe_kick
 
 # rewrites the committed model plots in doc/ from the two records above
 record-plots: setup
