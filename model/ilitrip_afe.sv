@@ -31,6 +31,12 @@ module ilitrip_afe (
     real vcm           = 0.9;
     real vref_droop_mv = 0.0;
 
+    // Threshold shift of each trim code from code 0, codes -15 to +15 at
+    // index code + 15. A positive code lowers the threshold, so every code
+    // transition moves up.
+    real trim_shift_mv [31];
+    bit  trim_given    [31];
+
     // Lint does not count the seed of $dist_normal as read.
     /* verilator lint_off UNUSEDSIGNAL */
     integer noise_seed;
@@ -44,6 +50,13 @@ module ilitrip_afe (
         real    value;
         integer file;
         integer fields;
+        integer trim_read;
+
+        // nominal trim, 0.4 mV a step at tt
+        for (int code = -15; code <= 15; code++) begin
+            trim_shift_mv[code + 15] = -0.4 * code;
+            trim_given[code + 15]    = 1'b0;
+        end
 
         if ($value$plusargs("model_params=%s", path)) begin
             file = $fopen(path, "r");
@@ -70,13 +83,35 @@ module ilitrip_afe (
                 else if (name == "vref")          vref          = value;
                 else if (name == "vcm")           vcm           = value;
                 else if (name == "vref_droop_mv") vref_droop_mv = value;
-                else $fatal(1, "model parameters: unknown name %s", name);
+                else if (!set_trim_shift(name, value)) $fatal(1, "model parameters: unknown name %s", name);
             end
             $fclose(file);
+
+            // A file must give the shift of every code.
+            trim_read = 0;
+            foreach (trim_given[index]) trim_read += trim_given[index];
+            if (trim_read != 31) $fatal(1, "model parameters: %0d trim shifts in %s, 31 expected", trim_read, path);
         end
 
         if (!$value$plusargs("model_seed=%d", noise_seed)) noise_seed = 1;
     end
+
+    // Parameter name of a code's shift, such as trim_shift_minus15_mv
+    function automatic string trim_shift_name(int code);
+        if (code < 0) return $sformatf("trim_shift_minus%0d_mv", -code);
+        if (code > 0) return $sformatf("trim_shift_plus%0d_mv", code);
+        return "trim_shift_0_mv";
+    endfunction
+
+    function automatic bit set_trim_shift(string name, real value);
+        for (int code = -15; code <= 15; code++)
+            if (name == trim_shift_name(code)) begin
+                trim_shift_mv[code + 15] = value;
+                trim_given[code + 15]    = 1'b1;
+                return 1'b1;
+            end
+        return 1'b0;
+    endfunction
 
     // -----------------------------------------------------------------------
     // Divider and input mux
@@ -128,6 +163,12 @@ module ilitrip_afe (
     // Comparator
     // -----------------------------------------------------------------------
 
+    // Sign and magnitude, trim[4] the sign. Minus zero inserts no segment, so
+    // it is code 0.
+    int trim_code;
+
+    assign trim_code = trim[4] ? -int'(trim[3:0]) : int'(trim[3:0]);
+
     // $dist_normal works in integers, so the noise is drawn in nanovolts.
     function automatic real comparator_noise();
         return 1.0e-9 * $dist_normal(noise_seed, 0, $rtoi(1.0e3 * cmp_noise_uv));
@@ -136,6 +177,7 @@ module ilitrip_afe (
     initial cmp = 1'b0;
 
     always @(posedge strobe)
-        if (cmp_en) cmp <= (top - vcm + comparator_noise()) < 1.0e-3 * cmp_offset_mv;
+        if (cmp_en)
+            cmp <= (top - vcm + comparator_noise()) < 1.0e-3 * (cmp_offset_mv + trim_shift_mv[trim_code + 15]);
 
 endmodule

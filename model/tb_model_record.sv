@@ -75,11 +75,13 @@ module tb_model_record;
         if (!$value$plusargs("stimulus=%s", stimulus)) stimulus = "";
     end
 
-    // Stepped pin levels from a file of lines "time_ns vcell vpot test_ch"
+    // Stepped pin levels from a file of lines "time_ns vcell vpot test_ch trim",
+    // with trim the five-bit word on the pins
     initial begin : stimulus_file
         integer  file;
         integer  fields;
         integer  channel;
+        integer  word;
         realtime when;
         real     cell_volts;
         real     pot_volts;
@@ -90,13 +92,14 @@ module tb_model_record;
             file = $fopen(stimulus, "r");
             if (file == 0) $fatal(1, "stimulus: cannot open %s", stimulus);
             forever begin
-                fields = $fscanf(file, "%f %f %f %d\n", when, cell_volts, pot_volts, channel);
+                fields = $fscanf(file, "%f %f %f %d %d\n", when, cell_volts, pot_volts, channel, word);
                 if (fields == -1) break;
-                if (fields != 4) $fatal(1, "stimulus: unreadable line in %s", stimulus);
+                if (fields != 5 || word < 0 || word > 31) $fatal(1, "stimulus: unreadable line in %s", stimulus);
                 if (when > $realtime) #(when - $realtime);
                 vcell   = cell_volts;
                 vpot    = pot_volts;
                 test_ch = channel[0];
+                trim    = word[4:0];
             end
             $fclose(file);
             $finish;

@@ -50,10 +50,12 @@ def compile_model(folder):
     return image
 
 
-def run_model(image, parameters, extra):
-    command = ["vvp", "-n", str(image), f"+model_params={parameters}", f"+model_seed={SEED}", *extra]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=image.parent)
-    (image.parent / "model.log").write_text(done.stdout + done.stderr)
+def run_model(image, parameters, extra, seed=SEED, folder=None):
+    """Record of one model run in folder (default: the image's), with the noise seed given."""
+    folder = folder or image.parent
+    command = ["vvp", "-n", str(image), f"+model_params={parameters}", f"+model_seed={seed}", *extra]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
         raise MeasurementError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
     return parse_record(done.stdout)
@@ -109,10 +111,10 @@ def sndr(folder, parameters):
 # agreement at the DC levels
 # ---------------------------------------------------------------------------
 def write_stimulus(path, columns, vdd):
-    """The transistor run's pin levels and test_ch, as lines for the record testbench."""
+    """The transistor run's pin levels and test_ch, as lines for the record testbench, trim at 0."""
     with open(path, "w") as output:
         for time, cell, pot, channel in zip(columns["time"], columns["vcell"], columns["vpot"], columns["test_ch"]):
-            output.write(f"{time * 1e9:.3f} {cell:.7f} {pot:.7f} {int(channel > vdd / 2)}\n")
+            output.write(f"{time * 1e9:.3f} {cell:.7f} {pot:.7f} {int(channel > vdd / 2)} 0\n")
 
 
 def model_position(volts, channel, parameters):

@@ -22,6 +22,9 @@ from measure import MeasurementError  # noqa: E402
 PARAMETER_FILE = "model_params.txt"
 CODES = 256
 BITS = 8
+TRIM_CODES = range(-15, 16)
+TRIM_STEP_FIGURES = ["step_min_mv", "step_max_mv", "wrong_sign_steps", "range_up_mv", "range_down_mv",
+                     "minus_zero_mv"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -202,6 +205,31 @@ def divider_parameters(path, vref):
 
 
 # ---------------------------------------------------------------------------
+# offset trim
+# ---------------------------------------------------------------------------
+# The trim_step bench prints the comparator's trip at every code in the
+# convention of cmp_offset, v(inn) - v(inp), which falls as the code rises.
+def trim_shift_name(code):
+    if code < 0:
+        return f"trim_shift_minus{-code}_mv"
+    if code > 0:
+        return f"trim_shift_plus{code}_mv"
+    return "trim_shift_0_mv"
+
+
+def trim_bench_name(code):
+    return f"offset_{'m' if code < 0 else 'p' if code > 0 else ''}{abs(code)}_mv"
+
+
+def trim_parameters(figures):
+    """Threshold shift of each code from code 0, and the bench's step figures."""
+    offsets = {code: number_of(figures, trim_bench_name(code)) for code in TRIM_CODES}
+    shifts = {trim_shift_name(code): offsets[code] - offsets[0] for code in TRIM_CODES}
+    steps = {name: number_of(figures, name) for name in TRIM_STEP_FIGURES}
+    return shifts, steps
+
+
+# ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
 def number_of(figures, name):
@@ -289,7 +317,12 @@ def check_extracted(netlist):
 def parameter_lines(values):
     names = ["divider_gain", "sampling_gain"] + [f"weight{bit}" for bit in range(BITS - 1, -1, -1)]
     names += ["top_offset_mv", "cmp_offset_mv", "cmp_noise_uv", "vref", "vcm", "vref_droop_mv"]
-    return [f"{name:<14s} = {values[name]:.9g}" for name in names]
+    names += [trim_shift_name(code) for code in TRIM_CODES]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"no value for {', '.join(missing)}")
+    width = max(len(name) for name in names)
+    return [f"{name:<{width}s} = {values[name]:.9g}" for name in names]
 
 
 def read_parameters(path):
@@ -319,6 +352,10 @@ def extract(folder, header, netlist, vref, vcm):
                      bench_body(ROOT / "benches/cmp_noise.sp", ROOT), header, netlist)
     noise = figures_of(text)
 
+    text = run_spice(folder, "trim_step", "model parameters: comparator trip at every trim code",
+                     bench_body(ROOT / "benches/trim_step.sp", ROOT), header, netlist)
+    shifts, steps = trim_parameters(figures_of(text))
+
     run_spice(folder, "divider", "model parameters: divider gain and reference droop", DIVIDER_DECK, header, netlist)
     divider = divider_parameters(folder / "divider_sweep.txt", vref)
 
@@ -331,6 +368,7 @@ def extract(folder, header, netlist, vref, vcm):
         "vref": vref,
         "vcm": vcm,
         "vref_droop_mv": divider["vref_droop_mv"],
+        **shifts,
     }
     for bit, weight in enumerate(array["weights"]):
         values[f"weight{bit}"] = weight
@@ -340,6 +378,7 @@ def extract(folder, header, netlist, vref, vcm):
         "hold_drift_lsb_per_ms": array["hold_drift_lsb_per_ms"],
         "divider_residual_lsb": divider["divider_residual_lsb"],
         "cmp_preamp_gain": number_of(noise, "preamp_gain"),
+        **{f"trim_{name}": value for name, value in steps.items()},
     }
     return values, extra
 
@@ -366,11 +405,11 @@ def main(argv=None):
         vref = float(environment("SIGNOFF_VREF"))
         vcm = float(environment("SIGNOFF_VCM"))
         values, extra = extract(folder / "params", header, netlist, vref, vcm)
+        lines = parameter_lines(values)
     except (MeasurementError, ValueError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
 
-    lines = parameter_lines(values)
     (folder / PARAMETER_FILE).write_text("\n".join(lines) + "\n")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = usage.ru_utime + usage.ru_stime - start.ru_utime - start.ru_stime

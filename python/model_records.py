@@ -144,12 +144,12 @@ def stepped_codes(folder, values, cell_levels):
 
     stimulus = folder / "stimulus.txt"
     with open(stimulus, "w") as output:
-        output.write(f"0 {cell_levels[0]:.9f} 0 0\n")
+        output.write(f"0 {cell_levels[0]:.9f} 0 0 0\n")
         for index, volts in enumerate(cell_levels):
             when = FIRST_START + CONVERSION * 2 * index + CHANGE_DELAY
-            output.write(f"{when * 1e9:.3f} {volts:.9f} 0 0\n")
+            output.write(f"{when * 1e9:.3f} {volts:.9f} 0 0 0\n")
         end = FIRST_START + CONVERSION * (2 * len(cell_levels) + 2)
-        output.write(f"{end * 1e9:.3f} {cell_levels[-1]:.9f} 0 0\n")
+        output.write(f"{end * 1e9:.3f} {cell_levels[-1]:.9f} 0 0 0\n")
 
     record = run_model(folder / "model.vvp", parameters, [f"+stimulus={stimulus}"])
     return second_codes(record, len(cell_levels))

@@ -78,10 +78,10 @@ def test_worst_difference_in_either_order_and_sign():
 
 
 # ---------------------------------------------------------------- stimulus
-def test_stimulus_follows_test_ch_at_half_supply(tmp_path):
+def test_stimulus_follows_test_ch_at_half_supply_with_trim_at_zero(tmp_path):
     columns = {"time": [0.0, 1e-3, 2e-3], "vcell": [0.7, 0.9, 0.9], "vpot": [0.1, 0.1, 0.3],
                "test_ch": [0.0, 0.89, 0.91]}
     path = tmp_path / "stimulus.txt"
     write_stimulus(path, columns, 1.8)
-    assert [line.split()[3] for line in path.read_text().splitlines()] == ["0", "0", "1"]
+    assert [line.split()[3:] for line in path.read_text().splitlines()] == [["0", "0"], ["0", "0"], ["1", "0"]]
     assert path.read_text().splitlines()[1].split()[:2] == ["1000000.000", "0.9000000"]

@@ -2,12 +2,16 @@
 # test_model_params.py    model parameters from block readings
 # ---------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import pytest
 
 from measure import MeasurementError
-from model_params import (array_parameters, array_plan, check_extracted, divider_parameters, figures_of, line_fit,
-                          parameter_lines, read_parameters)
+from model_params import (TRIM_CODES, array_parameters, array_plan, check_extracted, divider_parameters, figures_of,
+                          line_fit, parameter_lines, read_parameters, trim_bench_name, trim_parameters,
+                          trim_shift_name)
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 NOMINAL = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0]
 
@@ -139,9 +143,52 @@ def test_parameter_file_round_trip(tmp_path):
     values = {"divider_gain": 0.6, "sampling_gain": 0.95, "top_offset_mv": -0.3, "cmp_offset_mv": 0.1,
               "cmp_noise_uv": 150.0, "vref": 0.9, "vcm": 0.9, "vref_droop_mv": 0.45}
     values |= {f"weight{bit}": weight for bit, weight in enumerate(NOMINAL)}
+    values |= {trim_shift_name(code): -0.4 * code for code in TRIM_CODES}
     path = tmp_path / "model_params.txt"
     path.write_text("\n".join(parameter_lines(values)) + "\n")
     assert read_parameters(path) == pytest.approx(values)
     path.write_text("weight7 = 128\nweight6 64\n")
     with pytest.raises(MeasurementError):
         read_parameters(path)
+
+
+def test_parameter_file_needs_every_trim_shift():
+    values = {"divider_gain": 0.6, "sampling_gain": 0.95, "top_offset_mv": -0.3, "cmp_offset_mv": 0.1,
+              "cmp_noise_uv": 150.0, "vref": 0.9, "vcm": 0.9, "vref_droop_mv": 0.45}
+    values |= {f"weight{bit}": weight for bit, weight in enumerate(NOMINAL)}
+    values |= {trim_shift_name(code): -0.4 * code for code in TRIM_CODES if code != 7}
+    with pytest.raises(MeasurementError, match="trim_shift_plus7_mv"):
+        parameter_lines(values)
+
+
+# ---------------------------------------------------------------- trim step table
+def test_trim_names():
+    assert [trim_shift_name(code) for code in (-15, -1, 0, 1, 15)] == [
+        "trim_shift_minus15_mv", "trim_shift_minus1_mv", "trim_shift_0_mv", "trim_shift_plus1_mv",
+        "trim_shift_plus15_mv"]
+    assert [trim_bench_name(code) for code in (-15, 0, 15)] == ["offset_m15_mv", "offset_0_mv", "offset_p15_mv"]
+    assert len(set(trim_shift_name(code) for code in TRIM_CODES)) == 31
+
+
+def test_trim_shifts_from_the_step_log():
+    # offsets of 0.1 - 0.4 x code, so a positive code lowers the threshold
+    shifts, steps = trim_parameters(figures_of((CASES / "trim_step.log").read_text()))
+    assert len(shifts) == 31
+    assert shifts["trim_shift_0_mv"] == 0.0
+    assert shifts["trim_shift_plus1_mv"] == pytest.approx(-0.4)
+    assert shifts["trim_shift_plus15_mv"] == pytest.approx(-6.0)
+    assert shifts["trim_shift_minus15_mv"] == pytest.approx(6.0)
+    assert steps == {"step_min_mv": 0.4, "step_max_mv": 0.4, "wrong_sign_steps": 0.0, "range_up_mv": 6.0,
+                     "range_down_mv": 6.0, "minus_zero_mv": 0.0}
+
+
+@pytest.mark.parametrize("change", [("offset_p7_mv = -2.7000\n", ""),
+                                    ("offset_p7_mv = -2.7000", "offset_p7_mv = -2.7.0"),
+                                    ("offset_m3_mv = 1.3000", "offset_m3_mv = nan"),
+                                    ("offset_0_mv = 0.1000", "offset_0_mv = failed"),
+                                    ("step_max_mv = 0.4000\n", "")])
+def test_garbled_or_missing_trim_figure_fails(change):
+    text = (CASES / "trim_step.log").read_text()
+    assert change[0] in text
+    with pytest.raises(MeasurementError):
+        trim_parameters(figures_of(text.replace(change[0], change[1])))
