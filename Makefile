@@ -92,8 +92,10 @@ crossings: setup layout
 transfer: setup layout
 	$(PYTHON) python/model_records.py transfer --jobs 3
 
+# untrimmed, then trimmed by the tester's search at each corner, then the tt
+# code applied at -20 and 85 C
 trip-sigma: setup layout
-	$(PYTHON) python/model_records.py trips --jobs 6 --samples 200
+	$(PYTHON) python/model_records.py trips --jobs 2 --samples 200
 
 # rewrites the committed model plots in doc/ from the two records above
 record-plots: setup
