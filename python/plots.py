@@ -93,36 +93,55 @@ def spectrum_plot(corner, target):
     figure.savefig(target)
 
 
-def trip_plot(trips, target):
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100, sharey=True)
-    for axis, name, title in zip(axes, ("por", "bor"), ("POR 800 mV", "BOR 910 mV")):
+def trip_plot(trips, drift, target):
+    """Untrimmed and trimmed trip error per corner, and the trimmed error at the ends of the temperature range."""
+    thresholds = {"por": (800.0, 137), "bor": (910.0, 155)}
+    lsb_mv = FULL_SCALE_CELL / 256 * 1e3
+    extra = [corner for corner in sorted(drift, key=lambda name: drift[name]["temperature_c"]) if corner not in trips]
+    labels = list(trips) + [f"tt, {drift[corner]['temperature_c']:+d} C" for corner in extra]
+
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
+    for axis, (name, (threshold, code)) in zip(axes, thresholds.items()):
+        first = {"untrimmed": True, "trimmed": True, "transistors": True}
+
+        def bar(position, record, nominal, key, color):
+            mean, sigma, _ = record["spread"][name]
+            label = f"{key}, mean +- 3 sigma" if first[key] else None
+            axis.errorbar(position, mean, yerr=3 * sigma, fmt="none", ecolor=color, capsize=3, label=label)
+            axis.plot(position, nominal, "o", color=color, markersize=4)
+            first[key] = False
+
         for position, (corner, trip) in enumerate(trips.items()):
-            mean, sigma, _ = trip["spread"][name]
-            axis.errorbar(position, mean, yerr=3 * sigma, fmt="none", ecolor="tab:blue", capsize=4,
-                          label="model, mean +- 3 sigma" if position == 0 else None)
-            axis.plot(position, trip["nominal_error_lsb"][name], "o", color="tab:blue",
-                      label="model, no mismatch" if position == 0 else None)
+            bar(position - 0.15, trip, trip["nominal_error_lsb"][name], "untrimmed", "tab:blue")
+            if "trimmed" in trip:
+                bar(position + 0.15, trip["trimmed"], trip["trimmed"]["nominal_error_lsb"][name], "trimmed", "tab:orange")
             if "search_mv" in trip:
-                error = (trip["search_mv"][name] - {"por": 800.0, "bor": 910.0}[name]) / (FULL_SCALE_CELL / 256 * 1e3)
-                axis.plot(position, error, "x", color="tab:red", markersize=8,
-                          label="transistors, extracted array" if position == 0 else None)
+                error = (trip["search_mv"][name] - threshold) / lsb_mv
+                axis.plot(position - 0.15, error, "x", color="tab:red", markersize=7,
+                          label="transistors, no mismatch" if first["transistors"] else None)
+                first["transistors"] = False
+        for position, corner in enumerate(extra, start=len(trips)):
+            bar(position + 0.15, drift[corner], drift[corner]["nominal_error_lsb"][name], "trimmed", "tab:orange")
+
+        axis.axhline((code * lsb_mv - threshold) / lsb_mv, color="tab:green", linestyle="--", linewidth=0.8,
+                     label="transition into the threshold code")
         for limit in (-3, 3):
             axis.axhline(limit, color="grey", linestyle=":", linewidth=1)
-        axis.set_xticks(range(len(trips)), list(trips))
-        axis.set_title(title, fontsize=9)
+        axis.set_xticks(range(len(labels)), labels, fontsize=7, rotation=30)
+        axis.set_title(f"{name.upper()} {threshold:.0f} mV", fontsize=9)
     axes[0].set_ylabel("trip error (LSB)")
     axes[0].legend(loc="lower left", fontsize=6)
-    figure.suptitle("Trip error per corner, limit 3 LSB", fontsize=9)
+    figure.suptitle("Trip error of the model, dots without mismatch, limit 3 LSB before trim", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
 def records_plots(folder, spectrum_corner):
     transfer = json.loads((RECORDS / "transfer.json").read_text())["transfer"]
-    trips = json.loads((RECORDS / "trips.json").read_text())["trips"]
+    trip_record = json.loads((RECORDS / "trips.json").read_text())
     linearity_plot(transfer, Path(folder) / "model_linearity.png")
     spectrum_plot(spectrum_corner, Path(folder) / "model_spectrum.png")
-    trip_plot(trips, Path(folder) / "trip_error.png")
+    trip_plot(trip_record["trips"], trip_record.get("drift", {}).get("corners", {}), Path(folder) / "trip_error.png")
 
 
 def main():
