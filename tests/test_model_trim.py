@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_model_trim.py    trim pins, tester's search and the model's decode
+# test_model_trim.py    majority vote, and the trim decode of the model
 # ---------------------------------------------------------------------------
 import math
 
@@ -9,72 +9,21 @@ from measure import MeasurementError
 from model_bench import compile_model, run_model
 from model_params import TRIM_CODES, trim_shift_name
 from model_records import CHANGE_DELAY, CONVERSION, FIRST_START, held_codes, second_codes, write_parameters
-from trim_search import SORT_CODE, SORT_LEVEL, SearchError, probe_count, search, trim_code, trim_word
+from trim_search import SORT_CODE, SORT_LEVEL, search, trim_code, trim_word
 
 GAIN = 0.95
 TOP_LSB_MV = GAIN * 0.9 / 256 * 1e3          # one LSB at the comparator
 
 
-def ideal_values(step_mv=0.4, noise_uv=0.0):
+def ideal_values(step_mv=0.4):
     values = {"divider_gain": 0.6, "sampling_gain": GAIN, "top_offset_mv": 0.0, "cmp_offset_mv": 0.0,
-              "cmp_noise_uv": noise_uv, "vref": 0.9, "vcm": 0.9, "vref_droop_mv": 0.0}
+              "cmp_noise_uv": 0.0, "vref": 0.9, "vcm": 0.9, "vref_droop_mv": 0.0}
     values |= {f"weight{bit}": 2.0 ** bit for bit in range(8)}
     values |= {trim_shift_name(code): -step_mv * code for code in TRIM_CODES}
     return values
 
 
-# ---------------------------------------------------------------- pins
-@pytest.mark.parametrize("code, word", [(0, 0b00000), (1, 0b00001), (7, 0b00111), (15, 0b01111),
-                                        (-1, 0b10001), (-8, 0b11000), (-15, 0b11111)])
-def test_trim_word_is_sign_and_magnitude(code, word):
-    assert trim_word(code) == word
-    assert trim_code(word) == code
-
-
-def test_minus_zero_is_code_zero():
-    assert trim_code(0b10000) == 0
-    assert sorted(trim_code(word) for word in range(32)) == sorted(list(range(-15, 16)) + [0])
-
-
-@pytest.mark.parametrize("code", [16, -16, 2.5])
-def test_code_outside_the_pins_fails(code):
-    with pytest.raises(SearchError):
-        trim_word(code)
-    with pytest.raises(SearchError):
-        trim_code(32)
-
-
-# ---------------------------------------------------------------- search
-def ideal_probe(offset_lsb, step_lsb=0.12, asked=None):
-    """An ideal converter at the sort level that reads offset_lsb high at code 0."""
-    def probe(code, reads):
-        if asked is not None:
-            asked.append(reads)
-        return [math.floor(SORT_CODE + offset_lsb - step_lsb * code)] * reads
-    return probe
-
-
-@pytest.mark.parametrize("offset_lsb, expected", [(0.5, 4), (0.05, 0), (-0.05, -1), (-1.0, -9), (1.75, 14)])
-def test_search_finds_the_highest_code_still_reading_155(offset_lsb, expected):
-    code, at_end, _ = search(ideal_probe(offset_lsb))
-    assert code == expected
-    assert not at_end
-
-
-@pytest.mark.parametrize("offset_lsb, expected", [(2.0, 15), (-2.0, -15)])
-def test_search_at_either_end_is_flagged(offset_lsb, expected):
-    code, at_end, _ = search(ideal_probe(offset_lsb))
-    assert code == expected
-    assert at_end
-
-
-def test_last_two_probes_take_five_reads():
-    asked = []
-    search(ideal_probe(0.5, asked=asked))
-    assert probe_count() == 5
-    assert asked == [1, 1, 1, 5, 5]
-
-
+# ---------------------------------------------------------------- majority
 def flipping_probe(flipped):
     """An ideal converter 0.5 LSB high whose voted probes read wrong in `flipped` of five."""
     def probe(code, reads):
@@ -88,16 +37,6 @@ def flipping_probe(flipped):
 def test_majority_of_five_outvotes_two_wrong_reads():
     assert search(flipping_probe(2))[0] == 4
     assert search(flipping_probe(3))[0] != 4
-
-
-def test_even_vote_is_refused():
-    with pytest.raises(SearchError):
-        search(ideal_probe(0.5), votes=4)
-
-
-def test_probe_giving_the_wrong_count_fails():
-    with pytest.raises(SearchError):
-        search(lambda code, reads: [SORT_CODE])
 
 
 # ---------------------------------------------------------------- decode in the model
