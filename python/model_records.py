@@ -349,7 +349,7 @@ def trimmed_spread(samples, key):
 
 def transistor_code(corner):
     """Code found by the trimmed_trip bench on transistors, or a note of why there is none."""
-    log = TRIMMED_TRIP / corner / "run.log"
+    log = TRIMMED_TRIP / corner / "command.log"
     if not log.is_file():
         return None, f"no transistor record in {log}; run make trimmed-trip to compare"
     found = figures_of(log.read_text(errors="replace"))

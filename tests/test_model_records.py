@@ -117,9 +117,9 @@ def test_transistor_code_from_the_trimmed_trip_log(tmp_path, monkeypatch):
     code, note = transistor_code("tt")
     assert code is None and "make trimmed-trip" in note
     (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "run.log").write_text("search done\ntrim_code = -3\nlevel_errors = 0\n")
+    (tmp_path / "tt" / "command.log").write_text("search done\ntrim_code = -3\nlevel_errors = 0\n")
     assert transistor_code("tt") == (-3, None)
-    (tmp_path / "tt" / "run.log").write_text("trim_code = x\n")
+    (tmp_path / "tt" / "command.log").write_text("trim_code = x\n")
     code, note = transistor_code("tt")
     assert code is None and "no trim_code" in note
 
