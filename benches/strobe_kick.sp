@@ -14,9 +14,12 @@ Comparator strobe kick on the pre nodes, trim switches and top node
 Vdd   vdd   0    {vdd}
 Vcm   cm    0    {vcm}
 Rcm   cm    inp  100
-* inn sits on a 1.1 pF node fed through 10 MOhm, as the DAC top node
+* inn sits on a 1.1 pF node, as the DAC top node, fed through 10 MOhm until
+* 4.5 us and floating from then on, as the top node is during a conversion
 Vinn  dac   0    {vcm + vdiff}
-Rinn  dac   inn  10meg
+Vfeed feed  0    pwl(0 1 4.5u 1 4.51u 0)
+Sfeed dac   inn  feed 0 feed_switch
+.model feed_switch sw vt=0.5 vh=0 ron=10meg roff=1e18
 Cinn  inn   0    1.1p
 
 * ---------------------------------------------------------------- trim pins
@@ -73,8 +76,8 @@ let lsb_top      = 0.9/256
 
 * ---------------------------------------------------------------- runs
 * The second strobe is read, rising at 5 us and falling at 7 us. The residual on
-* inn is taken 200 ns after the fall, once the pre nodes have settled and before
-* the 10 MOhm feed has restored more than 2 % of it.
+* the floating inn is taken at 8.9 us, just before the next strobe rises, so it
+* is the charge that one whole strobe cycle leaves on the top node.
 foreach code 0 15 -15
   let sign  = 0
   let level = 0
@@ -91,7 +94,7 @@ foreach code 0 15 -15
   foreach input -10m 0 10m
     alterparam vdiff = $input
     reset
-    tran 1n 8u
+    tran 1n 9u
 
     let supply = v(vdd)
     let pre_p  = vecmax(v(xcmp.pre_p) - supply)
@@ -107,7 +110,7 @@ foreach code 0 15 -15
 
     * largest forward junction current of the trim pfets, and the charge that
     * junction passes over one strobe period
-    let cycle   = (time ge 4u)*(time lt 8u)
+    let cycle   = (time ge 5u)*(time lt 9u)
     let current = -1
     let charge  = -1
     foreach device p3 p2 p1 p0 n3 n2 n1 n0
@@ -122,9 +125,9 @@ foreach code 0 15 -15
     * top node, from just before the second strobe
     let points     = length(time)
     let base_index = points - floor(0.5 + points*mean(time ge 4.99u))
-    let late_index = points - floor(0.5 + points*mean(time ge 7.2u))
+    let late_index = points - floor(0.5 + points*mean(time ge 8.9u))
     let top_base   = v(inn)[base_index]
-    let window     = (time ge 5u)*(time lt 7.2u)
+    let window     = (time ge 5u)*(time lt 8.9u)
     let top_move   = vecmax(abs(v(inn) - top_base)*window)
     let top_left   = v(inn)[late_index] - top_base
 
