@@ -91,7 +91,10 @@ foreach code 0 15 -15
   alterparam pin_sign  = $&sign
   alterparam pin_level = $&level
 
-  foreach input -10m 0 10m
+  * 10 mV keeps the preamplifier near balance; 300 mV drives all of its current
+  * into one load, as the first bits of a conversion do, and leaves the other
+  * pre node held by its load alone
+  foreach input -300m -10m 0 10m 300m
     alterparam vdiff = $input
     reset
     tran 1n 9u
