@@ -71,8 +71,8 @@ The IP is specified over the conditions below.
 2. Pins
 =======
 
-The IP's pins are listed below. The straps are read at every end of
-conversion.
+The IP's pins are listed below. The straps and the trim are read at every end
+of conversion, so a change never lands inside a conversion.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,13 @@ conversion.
      - in
      - N - 1, where N (1 to 32) is the number of consecutive cell codes that
        confirm a change of Soft_rst
+   * - ``trim[4:0]``
+     - in
+     - comparator offset trim from the fuses, sign and magnitude (``trim[4]``
+       the sign, 1 negative), -15 to +15 steps; a positive code moves every
+       code transition up. Registered at each end of conversion with the
+       straps, 0 from reset. Section 6 gives the step and the wafer-sort
+       procedure
    * - ``soft_rst_n``
      - out
      - Soft_rst, active low; 0 holds the SoC in reset
@@ -550,7 +557,134 @@ and the top node holds -0.29 mV after its switch opens (-0.09 LSB).
 
 .. image:: trip_error.png
 
-6. Converter curves
+6. Offset trim
+==============
+
+The comparator's offset and the converter's systematic shift are trimmed
+together, once, at wafer sort. Each preamplifier load is a chain of 100 equal
+res_high_po segments (30 kOhm each, 1 % of the load), with four more groups of
+8, 4, 2 and 1 segments at its ``vdd`` end, each group shorted by a pfet. At
+code 0 every group on both sides is shorted. The sign picks the side and the
+magnitude inserts its groups: a positive code inserts them in the load of the
+input device on the top node, which moves the comparator's trip and so every
+code transition up, to a higher cell voltage. The trim draws no current. The
+decode is kit logic in the front end, fed from the registered ``trim`` bits,
+so a new code takes effect at the conversion after the end of conversion
+that loads it.
+
+6.1 Trim step
+-------------
+
+The trim_step bench runs the comparator with its bias and the decode from the
+five ``trim`` pins, and ramps the input at every code from -15 to +15 in one
+deck, reading only the comparator's ports. The step is the fall of the trip
+from one code to the next, in mV at the comparator's input (1 LSB there is
+about 3.5 mV). The switch resistance comes from the trim_switch bench, which sets
+the current of the weakest closed switch against that of one segment at
+codes 0, 8, 12 and 14 each way. Runs: [1].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+     - Row
+   * - Smallest step (mV)
+     - 0.283
+     - 0.327
+     - 0.390
+     - at least 0.2
+   * - Largest step (mV)
+     - 0.333
+     - 0.393
+     - 0.466
+     - at most 0.7
+   * - Steps that do not lower the trip
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Range from code 0 to +15 (mV)
+     - 4.60
+     - 5.41
+     - 6.40
+     - at least 4
+   * - Range from code 0 to -15 (mV)
+     - 4.60
+     - 5.42
+     - 6.41
+     - at least 4
+   * - Weakest closed switch at 1.62 V (segments)
+     - 0.023
+     -
+     -
+     - at most 0.03
+
+At the cell pin one step is 0.08 to 0.13 LSB, and the range of at least
+4.6 mV each way (1.3 LSB at the comparator) covers a 3-sigma offset of about
+2.3 mV with room for the systematic shift. The step follows the input pair's
+weak inversion, so it grows with absolute temperature.
+
+6.2 Wafer-sort procedure
+------------------------
+
+The tester trims each die as follows.
+
+1. Hold ``test`` = 1 and ``test_ch`` = 0, so every code of the cell channel
+   appears on ``out`` with its ``data_en`` pulse, and set ``bor_sel`` = 1.
+2. Force ``vcell`` to 908.2 mV, the ideal transition into the BOR code 155,
+   with ``vref`` and ``vcm`` at 0.9 V from the tester.
+3. Search the 31 codes by halves for the highest code at which the raw code
+   still reads 155 (at or above; 154 below), starting at code 0 and stepping
+   by 8, 4, 2 and 1. After each change of ``trim`` read the second code, since
+   the first may come from a conversion that started before the change. At the
+   last two probes, where the comparator's noise (about a third of a step) can
+   flip the reading, take the majority of five codes.
+4. Reject the die if the search ends at -15 or +15: its offset lies beyond the
+   trim's range, and the search gives no sign of how far.
+5. Write the code to the fuses that drive ``trim[4:0]``.
+
+The tester's ``vref`` carries no potentiometer current, so a trim made at sort
+does not correct the droop of the board's ``vref`` under the potentiometer's
+4.5 uA through its 100 Ohm source. That droop stays in the trimmed trips, up
+to 0.07 LSB.
+
+6.3 Trimmed trip
+----------------
+
+The trimmed_trip bench runs the search of 6.2 on the whole circuit (extracted
+array, other blocks schematic), with one code per probe, since a transient
+has no noise. It then holds the cell 0.25 LSB below and above the transitions
+into the POR code 137 (802.73 mV) and the BOR code 155 (908.20 mV) with the
+code found. Run [1].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Code found
+     - +1
+     - 0
+     - 0
+   * - Search ended at -15 or +15
+     - no
+     - no
+     - no
+   * - Wrong codes at the four levels
+     - 0
+     - 0
+     - 0
+
+@@RECORDS@@
+
+7. Converter curves
 ===================
 
 The plots below come from the model at each corner's block parameters. The
@@ -569,7 +703,7 @@ within that range. The spectrum below is the worst corner, ss_cold.
 
 .. image:: model_spectrum.png
 
-7. Power
+8. Power
 ========
 
 The power at tt, 1.8 V, with the cell at 1.4 V and the mux alternating, is
@@ -606,7 +740,7 @@ power bench of run [1].
 The potentiometer's own 4.5 uA from ``vref`` is the board's and is not
 counted.
 
-8. Controller
+9. Controller
 =============
 
 The controller is synthesised and routed by the stock OpenROAD flow on
@@ -636,8 +770,8 @@ Each corner is timed alone with its own extracted RC (max at slow, min at
 fast). The setup slack is large because the 15 kHz clock gives each phase
 33 us.
 
-9. Layout
-=========
+10. Layout
+==========
 
 The capacitor array and its bottom-plate and top-plate switches are drawn as
 one leaf of 6075 um2. The figures of this section come from run [5] on the

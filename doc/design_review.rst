@@ -11,7 +11,10 @@ and ff_hot. Findings R11 to R20 came from a reading of the plan's changed parts
 (the split of the array from its drivers, the drawn array, the model, the
 planted faults, the controller's power and the trip-level search). Findings
 M1 to M5 came from building and running the model, the logic testbenches and
-the controller's flow. Each finding is kept below with its failing case,
+the controller's flow. Findings W6 to W10 came from a reading of the
+signed-off revision's netlists and a three-conversion whole-circuit run in test
+mode with the cell at 908.2 mV at ss_cold and ff_hot. Findings R21 to R27
+came from a reading of the offset-trim plan. Each finding is kept below with its failing case,
 severity, fix, and the test or run that covers it.
 
 1. Findings
@@ -312,3 +315,116 @@ The table lists every finding with the test or run that covers it.
        routed hold slack was only 0.095 ns.
      - The flow repairs hold with a margin of 0.2 ns.
      - logic_slack in CI (0.192 ns, hold at the fast corner).
+   * - W6
+     - minor
+     - A clean-clone run of ``.ci/run`` took 19 min 20 s on 8 cores on a
+       loaded machine, not the README's 14 min 29 s, before a new
+       whole-circuit bench was added.
+     - The trimmed_trip bench takes six whole-circuit runs a corner (five
+       probes and one check of four levels), one thread a corner. The README
+       gives the last CI time with the core count.
+     - ``.ci/run`` on a clean clone: @@CI_TIME@@ on 8 cores.
+   * - W7
+     - minor
+     - In a three-conversion test-mode run ``vin`` fell to 0.249 V at ff_hot
+       and 0.238 V at ss_cold at the first sampling after reset, and the tap
+       dipped from 0.545 to 0.398 V. Whether the off channel's switch conducts
+       had not been measured.
+     - None needed. Measured with both inputs at their rails: ``vin`` stays
+       between -31 mV and 0.920 V, and the off switch passes at most 16.9 fC
+       over two hold phases at ff_hot (35 pA of steady leakage across 0.9 V,
+       25 uV at the tap).
+     - ``make vin-kick`` at ss_cold and ff_hot, outside CI; the kick records
+       give the table. The README's weak point is closed.
+   * - W8
+     - minor
+     - At ff_hot each strobe kicked ``pre_p`` and ``pre_n`` about 0.4 V above
+       ``vdd``, and the new trim switches sit on the same loads.
+     - None in the circuit. With the segmented loads the kick reaches 1.18 V
+       above ``vdd`` when the preamplifier is driven to one side. The trim
+       switch nodes rise at most 67 mV above ``vdd`` and their junctions pass
+       at most 9e-17 A. The floating top node moves up to 6.2 mV and keeps at
+       most 0.042 mV (0.012 LSB) at the next strobe.
+     - ``make strobe-kick`` at four corners and the pre and trim switch nodes
+       of ``make vin-kick``, outside CI; the README's weak points give the
+       figures.
+   * - W9
+     - minor
+     - A run without ``FLOW_HOME`` failed 24 s in, inside the flow step.
+     - ``.ci/run`` checks ``PDK_ROOT`` and ``FLOW_HOME`` (set, a folder, the
+       kit's combined model library and the flow's Makefile) before anything
+       else, with a plain message.
+     - ``env -u FLOW_HOME .ci/run`` stopped at once with "ci: FLOW_HOME is not
+       set" and exit 1.
+   * - W10
+     - serious
+     - The comparator, bias and divider named the generic res_high_po, which
+       Magic's generator cannot draw and netgen keeps apart from the
+       fixed-width devices (R24).
+     - Each names ``sky130_fd_pr__res_high_po_0p35`` or ``_0p69`` with its
+       length.
+     - cmp_offset (30 samples, seed 1), cmp_noise at 1.62 and 1.98 V,
+       divider and hold_droop at tt, ss_cold and ff_hot, run on the revision
+       before and after the renaming (``signoff sim ... --seed 1``): all 21
+       figures identical.
+   * - R21
+     - serious
+     - Eight decoded trim gates would widen the co-simulation's output vector
+       from 26 to 34 bits, past the 31 that its 32-bit shifts read.
+     - The controller puts out the five registered bits (31 in all), and the
+       trim_decode leaf of kit cells makes the eight gates in the front end.
+     - The trim_path row in CI: all 32 words through the co-simulated
+       controller and the decode, 0 errors at every corner; and every
+       whole-circuit row.
+   * - R22
+     - serious
+     - A closed switch's resistance r makes the carry from code 7 to 8 step
+       1 + 2r units, over the step ceiling if r is near 0.1 unit.
+     - Switches of W 6 um, r under 0.03 unit at ss_cold and 1.62 V; step
+       ceiling 0.7 mV.
+     - trim_switch row in CI (0.023 unit at ss_cold, 1.62 V); trim_step rows
+       at every corner (largest step @@STEP_MAX@@ mV, ff_hot).
+   * - R23
+     - serious
+     - The step grows with absolute temperature and the offset does not, so a
+       code found at 27 C is off by up to a fifth of its correction at -20
+       and 85 C.
+     - The drift record applies the code found at 27 C at -20 and 85 C, on
+       the whole circuit and on each model sample, and the datasheet states
+       the trimmed trip over temperature.
+     - ``make trim-drift`` and ``make trip-sigma``, outside CI; the datasheet's
+       trim section gives both.
+   * - R24
+     - serious
+     - LVS of the drawn comparator, bias and divider would fail while their
+       schematics name the generic poly resistor.
+     - The schematics name the fixed-width devices (W10).
+     - Figures unchanged after the renaming (W10). LVS of each drawn block is
+       open until those blocks are drawn.
+   * - R25
+     - minor
+     - Comparator noise is about a third of a step, so a single-code probe
+       near the crossing can end the search one step off; a transient has no
+       noise.
+     - The tester's last two probes take the majority of five codes; the
+       model's search runs with noise on. The transistor bench reads one code
+       a probe.
+     - ``make trip-sigma`` with noise on; the search's pytest cases of the
+       majority.
+   * - R26
+     - minor
+     - A trim fault aimed at a deck that probes inner nets would be voided
+       once the comparator is drawn.
+     - trim_step reads only the comparator's ports.
+     - ``fault.trim_sign`` caught by trim_step_min in CI on the schematic.
+       Its drawn case is open until the comparator is drawn.
+   * - R27
+     - minor
+     - The wire loads on ``tap`` and ``vin`` would vanish with the divider's
+       and mux's schematics; a search that ends at -15 or +15 gave no sign;
+       a sort trim leaves the board's ``vref`` droop.
+     - A saturated search is flagged (trimmed_trip_range row) and the die
+       rejected; the droop is stated in the datasheet's trim section. The
+       wires move to ``afe.spice`` when the divider and mux are drawn.
+     - trimmed_trip_range in CI; the datasheet's trim section. The wire
+       move is open until the drawn blocks.
