@@ -204,6 +204,11 @@ The records outside CI have targets of their own, listed below.
 | `make transfer` | the model's transfer curve at each corner, with INL and DNL | `doc/datasheet.rst` |
 | `make trip-sigma` | the model's trip error over 200 mismatch samples at each corner, and its nominal trips beside `make trip-levels` | `doc/datasheet.rst` |
 | `make record-plots` | the model plots in `doc/` from the two records above | |
+| `make trimmed-trip` | the trimmed_trip bench at the three locked corners, as in CI, with its logs in `build/trimmed_trip` for `make trip-sigma` to compare | |
+| `make trim-mismatch` | the tester's search and the trip-level search before and after trim on 10 fixed-seed mismatch samples at tt, five at a time, about 80 minutes | `doc/datasheet.rst`, section 6 |
+| `make trim-drift` | the code found at tt and 27 C, then the trip-level search with that code at -20 and 85 C (`runs/trim_drift.toml`) | `doc/datasheet.rst`, section 6 |
+| `make vin-kick` | the mux output and the off switch's charge with the cell at 0 and 1.5 V and the potentiometer at either rail, at ss_cold and ff_hot | `doc/kick_records.rst` |
+| `make strobe-kick` | the latch's reset kick on the pre nodes, the trim switches and a floating top node, at four corners | `doc/kick_records.rst` |
 | `make -C rtl smoke` | the controller alone in ngspice | |
 
 The whole-circuit fault run of the divider slip against trip_3lsb
@@ -255,11 +260,26 @@ These were seen in block and whole-circuit runs.
 - The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
   supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
   The row preamp_gain holds the margin of 8 % in CI.
-- The input switches of the array kick `vin` down by 0.17 V at tt and up to
-  0.40 V at ff_hot when sampling ends. The kick comes after the top plates
-  have opened, so the code is not affected, but the off channel's mux switch
-  can conduct for a moment. This was seen with a 2 MOhm source in the
-  dac_steps deck and has not yet been measured inside the front end.
+- The latch's reset edge kicks the preamplifier's pre nodes above `vdd`: up to
+  1.18 V at ff_hot and 0.83 V at ss_cold when the preamplifier is driven to
+  one side, as in the first bits of a conversion, since the pre node that
+  carries no current is held only by its 3 MOhm load (`make strobe-kick`,
+  schematic; the whole-circuit `make vin-kick` run saw 1.20 V). The floating
+  top node follows `pre_p` through the gate-drain capacitance of the input
+  device on `inn`: it moves by up to 6.2 mV (1.8 LSB at the top node) within
+  the edge and keeps at most 0.042 mV (0.012 LSB) by the next strobe. The trim
+  switch nodes at the `vdd` end of each load rise at most 67 mV above `vdd`,
+  and only with the kicked side's groups inserted; no trim switch junction
+  conducts (at most 9e-17 A). The lumped loads of the earlier revision kept
+  the kick near 0.4 V; the drawn comparator is to keep the pre nodes short and
+  away from the strobe, and its extraction will say whether they need a
+  capacitance of their own. `doc/kick_records.rst` gives the tables.
+- The kick on `vin` when sampling ends was measured in the front end with the
+  cell at 0 and 1.5 V and the potentiometer at either rail (`make vin-kick`,
+  ss_cold and ff_hot): `vin` stays between -31 mV and 0.920 V, and the off
+  channel's switch passes at most 16.9 fC over two hold phases at ff_hot, a
+  steady leakage of 35 pA across 0.9 V (25 uV at the divider tap). This weak
+  point is closed.
 - The comparator's offset bench needs Gear integration with a tight
   `trtol`, because the default step control read a false offset of 2.8 mV
   across the regeneration. The whole-circuit benches use the defaults and KLU.
