@@ -578,8 +578,7 @@ that loads it.
 The trim_step bench runs the comparator with its bias and the decode from the
 five ``trim`` pins, and ramps the input at every code from -15 to +15 in one
 deck, reading only the comparator's ports. The step is the fall of the trip
-from one code to the next, in mV at the comparator's input (1 LSB there is
-about 3.5 mV). The switch resistance comes from the trim_switch bench, which sets
+from one code to the next, in mV at the comparator's input. The switch resistance comes from the trim_switch bench, which sets
 the current of the weakest closed switch against that of one segment at
 codes 0, 8, 12 and 14 each way. Runs: [1].
 
@@ -623,9 +622,11 @@ codes 0, 8, 12 and 14 each way. Runs: [1].
      -
      - at most 0.03
 
-At the cell pin one step is 0.08 to 0.13 LSB, and the range of at least
-4.6 mV each way (1.3 LSB at the comparator) covers a 3-sigma offset of about
-2.3 mV with room for the systematic shift. The step follows the input pair's
+The top node moves 3.30 to 3.33 mV for one LSB at the cell pin (the model's
+sampling gain of 0.939 to 0.948 of ``vref`` / 256, model_sndr runs of [1]), so
+one step is 0.085 to 0.141 LSB at the pin. The range of at least 4.6 mV each
+way (1.4 LSB) covers a 3-sigma offset of about 2.3 mV with room for the
+systematic shift. The step follows the input pair's
 weak inversion, so it grows with absolute temperature.
 
 6.2 Wafer-sort procedure
