@@ -23,7 +23,10 @@ LSB = lsb(FULL_SCALE_CELL)
 DECK = ROOT / "benches" / "trimmed_trip.sp"
 RECORD = "trimmed_trip.json"
 LEVEL_CHECK = 0.1e-3       # V, pin against the requested level
-PROBE_READ = 2             # the second code after a change of trim
+# The trim pins are set at the start of a run. Conversion 0 gives the first
+# code after that change, made with the trim register still at its reset 0;
+# conversion 1 gives the second, the one the tester reads.
+PROBE_READ = 1             # conversions held at the sort level after conversion 0
 
 # ---------------------------------------------------------------- check levels
 # 0.25 LSB either side of the transitions into the POR and BOR codes at

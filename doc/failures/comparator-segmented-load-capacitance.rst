@@ -24,9 +24,17 @@ Cause
   output offset at the operating point correlates at 0.997 between the old
   and the segmented loads, with the same sigma.
 
+  The same lighter pre nodes take the latch's reset kick: up to 1.18 V above
+  vdd at ff_hot when the preamplifier is driven to one side
+  (``make strobe-kick``, schematic), where the lumped loads' review run saw
+  about 0.4 V.
+
 Fix
   None in the circuit. The segmented netlist is the truer picture of the
   array to be drawn, and cmp_offset_sigma, cmp_noise and preamp_gain stay met
   at every corner. The added sigma comes from the latch side, whose
   kick-back on a lighter pre node refers more of its own mismatch to the
-  input.
+  input. The kick records show that no trim switch junction conducts and
+  that the floating top node keeps at most 0.012 LSB of the kick by the next
+  strobe; the drawn comparator's extraction is to settle whether the pre
+  nodes need a capacitance of their own.

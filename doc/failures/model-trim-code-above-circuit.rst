@@ -1,0 +1,30 @@
+The model's trim code sits two steps above the circuit's
+=========================================================
+
+Seen
+  Without mismatch, the model's tester search (``make trip-sigma``) found
+  code +2 at tt and ff_hot and +2 at ss_cold, where the trimmed_trip bench on
+  the whole circuit (``make trimmed-trip``, extracted array, other blocks
+  schematic) found 0, 0 and +1. Untrimmed, the whole circuit's trips at tt lie
+  0.075 LSB (POR) and 0.125 LSB (BOR) below the transitions into codes 137
+  and 155 (``make trim-drift``, its tt run), while the model's lie 0.203 and
+  0.234 LSB below. Before the preamplifier loads were segmented, the two
+  agreed within 0.056 LSB at every corner.
+
+Cause
+  Not found. What was run: the model carries the comparator offset of the
+  segmented loads (-0.127 mV at tt from cmp_offset, against -0.010 mV
+  before), which moves its trips by 0.035 LSB, not the 0.15 LSB by which the
+  circuit's trips moved. The strobe kick leaves at most 0.035 mV on a
+  floating top node after a whole strobe cycle, and only with the
+  preamplifier driven to one side (``make strobe-kick``; a copy of the tt
+  deck at reltol 1e-6 gave the same 0.035 mV), so it cannot add 0.37 mV at
+  the top node near the trip. Not yet run: a whole-circuit trip search with
+  the lumped capacitance put back on the pre nodes, and the model's block
+  runs of the sampling gain and the top-node offset with the comparator's
+  dynamic input load.
+
+Fix
+  None yet. The model's trimmed spread is taken about its own nominal
+  trips, so its 3-sigma figures stand, but its codes are not the circuit's.
+  The miss is listed in ``signoff/pending``.
