@@ -683,7 +683,177 @@ code found. Run [1].
      - 0
      - 0
 
-@@RECORDS@@
+Over mismatch, ``make trim-mismatch`` ran the same search on 10 fixed-seed
+mismatch samples at tt (extracted array, other blocks schematic, the kit's
+mismatch models in every device), with the trip-level search (to 0.025 LSB)
+before and after trim on each sample. Errors are in LSB from the ideal
+transitions into codes 137 (POR) and 155 (BOR), so the threshold rounding is
+left out. The trim probes of this record read the third code after the
+change of trim, one conversion later than the bench now does; with no noise
+the code read is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - Sample
+     - Code
+     - Untrimmed POR
+     - Untrimmed BOR
+     - Trimmed POR
+     - Trimmed BOR
+   * - 1
+     - -1
+     - +0.025
+     - +0.025
+     - -0.125
+     - -0.125
+   * - 2
+     - -3
+     - +0.375
+     - +0.375
+     - -0.025
+     - -0.025
+   * - 3
+     - 0
+     - -0.075
+     - -0.075
+     - -0.075
+     - -0.075
+   * - 4
+     - +1
+     - -0.125
+     - -0.125
+     - +0.025
+     - -0.025
+   * - 5
+     - +1
+     - -0.225
+     - -0.225
+     - -0.075
+     - -0.075
+   * - 6
+     - +1
+     - -0.175
+     - -0.225
+     - -0.075
+     - -0.075
+   * - 7
+     - -4
+     - +0.425
+     - +0.425
+     - -0.125
+     - -0.125
+   * - 8
+     - -1
+     - +0.075
+     - +0.025
+     - -0.025
+     - -0.125
+   * - 9
+     - -1
+     - +0.075
+     - +0.025
+     - -0.075
+     - -0.125
+   * - 10
+     - 0
+     - +0.025
+     - -0.025
+     - +0.025
+     - -0.025
+
+No sample was rejected and no check level read a wrong code. The worst
+error falls from 0.425 LSB untrimmed to 0.125 LSB trimmed, within the goal of
+0.25 LSB for every sample. A trimmed trip lies up to one step below its
+transition, since the search keeps the highest code that still reads 155.
+
+Over temperature, ``make trim-drift`` found the code at tt and 27 C on the
+whole circuit without mismatch (code 0) and ran the trip-level search with
+that code at tt, -20 C and 85 C (``runs/trim_drift.toml``). The POR trip lies
+-0.125, -0.075 and -0.075 LSB from its transition at -20, 27 and 85 C, and the
+BOR trip -0.125 LSB at all three, so the trimmed trip moves by at most
+0.050 LSB, against a goal of 0.2 LSB. At code 0 no segment is inserted, so
+this run does not see the step's temperature dependence; the model's samples
+below carry it.
+
+6.4 Trimmed trip over mismatch, from the model
+----------------------------------------------
+
+``make trip-sigma`` applies the tester's search, with the comparator's noise
+on and the majority of five codes at the last two probes, to each of 200
+fixed-seed mismatch samples of the model at each corner's block parameters
+(capacitor and divider sigmas from the kit's models, comparator offset sigma
+0.774 mV from 30 cmp_offset samples at tt), and then searches the trips
+with the noise off. The trim step of each code is the trim_step block run at
+the same corner. Over temperature, each sample's code found at tt and 27 C is
+applied at -20 and 85 C with that corner's block parameters, with the
+comparator's mismatch offset held constant. The table gives the trimmed
+error as mean and 3 sigma in LSB, from the ideal transition (rounding left
+out) and from the programmed 800 and 910 mV (rounding included).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 24 24 26
+
+   * - Corner
+     - Trip
+     - From the transition, mean
+     - From the transition, at 3 sigma
+     - From the programmed level, at 3 sigma
+   * - ss_cold
+     - POR
+     - -0.019
+     - 0.154
+     - 0.583
+   * - ss_cold
+     - BOR
+     - -0.047
+     - 0.177
+     - 0.484
+   * - tt
+     - POR
+     - -0.027
+     - 0.180
+     - 0.592
+   * - tt
+     - BOR
+     - -0.059
+     - 0.205
+     - 0.512
+   * - ff_hot
+     - POR
+     - -0.036
+     - 0.195
+     - 0.589
+   * - ff_hot
+     - BOR
+     - -0.072
+     - 0.233
+     - 0.539
+   * - tt, -20 C
+     - BOR
+     - -0.089
+     - 0.253
+     - 0.560
+   * - tt, 85 C
+     - POR
+     - +0.006
+     - 0.220
+     - 0.687
+
+The 3-sigma figure is the mean's size plus three sigmas. Without the rounding
+the worst is 0.233 LSB at ff_hot (goal 0.25 LSB), and 0.253 LSB over
+temperature, at -20 C (goal 0.4 LSB). With the rounding it is 0.592 LSB at
+the corners and 0.687 LSB over temperature, against 1.29 LSB for the same
+samples untrimmed (BOR, ff_hot) and the specification's 3 LSB. The searches
+found codes -6 to +8 and rejected no sample.
+
+Without mismatch the model's search finds code +2 at each corner, where the
+trimmed_trip bench finds @@CODES@@: the model's untrimmed trips lie 0.11 to
+0.13 LSB below the whole circuit's at tt since the preamplifier loads were
+segmented, and the cause is not yet found. This is listed in
+``signoff/pending``.
 
 7. Converter curves
 ===================
