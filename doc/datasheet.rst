@@ -367,13 +367,13 @@ the table.
    * - INL after an endpoint fit, largest magnitude
      - 0.09
      - 0.09
-     - 0.11
+     - 0.12
      - LSB
      - model, [4]
    * - Offset, transition into code 1 from 1 LSB
-     - -0.13
      - -0.09
      - -0.06
+     - -0.03
      - LSB
      - model, [4]
    * - Gain error over codes 1 to 255
@@ -488,7 +488,7 @@ parameters, and the model over 200 fixed-seed mismatch samples (``make
 trip-sigma``). The mismatch draws take each unit capacitor's sigma from the
 kit's MIM model (0.11 %), each divider unit's from the kit's res_high_po model
 (0.070 %), and the comparator offset sigma from the 30 cmp_offset samples
-(0.691 mV). The model's noise is off in these searches.
+(0.774 mV). The model's noise is off in these searches.
 
 .. list-table::
    :header-rows: 1
@@ -503,57 +503,61 @@ kit's MIM model (0.11 %), each divider unit's from the kit's res_high_po model
      - Model, mean +- 3 sigma (LSB)
    * - tt
      - POR
-     - 801.42
-     - +0.24
-     - 801.36
-     - +0.23
-     - +0.25 +- 0.65, 0.90 at worst
-   * - tt
-     - BOR
-     - 906.59
-     - -0.58
-     - 906.65
-     - -0.57
-     - -0.56 +- 0.64, 1.20 at worst
-   * - ss_cold
-     - POR
-     - 801.42
-     - +0.24
+     - 802.29
+     - +0.39
      - 801.54
      - +0.26
-     - +0.28 +- 0.65, 0.92 at worst
-   * - ss_cold
+     - +0.28 +- 0.72, 1.01 at worst
+   * - tt
      - BOR
-     - 906.88
-     - -0.53
+     - 907.47
+     - -0.43
      - 906.83
      - -0.54
-     - -0.52 +- 0.65, 1.17 at worst
+     - -0.52 +- 0.72, 1.24 at worst
+   * - ss_cold
+     - POR
+     - 802.00
+     - +0.34
+     - 801.73
+     - +0.30
+     - +0.31 +- 0.72, 1.03 at worst
+   * - ss_cold
+     - BOR
+     - 907.47
+     - -0.43
+     - 907.01
+     - -0.51
+     - -0.49 +- 0.72, 1.21 at worst
    * - ff_hot
      - POR
-     - 801.42
-     - +0.24
-     - 801.09
-     - +0.19
-     - +0.20 +- 0.65, 0.85 at worst
+     - 802.29
+     - +0.39
+     - 801.36
+     - +0.23
+     - +0.25 +- 0.73, 0.98 at worst
    * - ff_hot
      - BOR
-     - 906.59
-     - -0.58
-     - 906.37
-     - -0.62
-     - -0.61 +- 0.65, 1.26 at worst
+     - 907.47
+     - -0.43
+     - 906.65
+     - -0.57
+     - -0.56 +- 0.73, 1.29 at worst
 
-The model's nominal trips lie within 0.33 mV (0.056 LSB) of the transistor
-search at every corner. The 3-sigma figures are the model's alone, since the
+These are untrimmed (trim code 0). The model's nominal trips lie 0.27 to
+0.93 mV (0.05 to 0.16 LSB) below the transistor search, most at ff_hot and
+least at ss_cold. Before the preamplifier loads were segmented for the trim
+the two agreed within 0.33 mV; the cause of the new gap is not yet found
+(``signoff/pending``). The 3-sigma figures are the model's alone, since the
 transistor search has no mismatch. The worst trip error at 3 sigma is
-1.26 LSB at ff_hot, against the specification's 3 LSB before trim.
+1.29 LSB at ff_hot, against the specification's 3 LSB before trim.
 
-Both trips fall about 0.24 LSB below the ideal transition at every corner. The
-model's parameters account for it at code 137 and tt: the bit weights of the
-extracted array stand 0.04 % short of binary (-0.08 LSB), the potentiometer's
-4.5 uA through the 100 Ohm source of ``vref`` drops it by 0.45 mV (-0.07 LSB),
-and the top node holds -0.29 mV after its switch opens (-0.09 LSB).
+The transistor trips lie 0.075 to 0.125 LSB below the ideal transitions at
+every corner. The model places its trips 0.17 to 0.27 LSB below them; at code 137 and tt its parameters give the parts: the
+bit weights of the extracted array stand 0.04 % short of binary (-0.08 LSB),
+the potentiometer's 4.5 uA through the 100 Ohm source of ``vref`` drops it by
+0.45 mV (-0.07 LSB), and the top node holds -0.29 mV after its switch opens
+(-0.09 LSB). The offset trim of section 6 removes what is left at each die.
 
 .. image:: trip_error.png
 

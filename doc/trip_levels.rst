@@ -55,9 +55,50 @@ every run are written to ``build/trip_levels/``.
 ==========
 
 The table gives the trip voltages on the drawn array, extracted by Magic
-(capacitance only), with the lsb node reset by its nfet alone. Every other
+(capacitance only), with the lsb node reset by its nfet alone and the
+comparator's loads segmented for the offset trim, at trim code 0. Every other
 block is its schematic with junction areas, and no mismatch is applied. The
-figures come from one run of ``make trip-levels``.
+figures come from one run of ``make trip-levels`` on the revision that added
+the offset trim; its times were taken with every core of the machine busy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 14 12 10 12
+
+   * - Corner
+     - POR trip (mV)
+     - Error (LSB)
+     - BOR trip (mV)
+     - Error (LSB)
+     - Runs
+     - Time (s)
+   * - tt
+     - 802.29
+     - +0.392
+     - 907.47
+     - -0.432
+     - 6
+     - 631
+   * - ss_cold
+     - 802.00
+     - +0.342
+     - 907.47
+     - -0.432
+     - 6
+     - 720
+   * - ff_hot
+     - 802.29
+     - +0.392
+     - 907.47
+     - -0.432
+     - 6
+     - 660
+
+The worst error is -0.432 LSB, at the BOR threshold at every corner. Against
+the ideal transitions the converter trips 0.075 to 0.125 LSB low.
+
+Before the trim, with each preamplifier load one long resistor, the same
+search on the same drawn array gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +180,7 @@ last run at each corner was kept, which shows none.
      - 6
      - 515
 
-Both arrays meet the 1.5 LSB goal at every corner. Mismatch is not simulated
-here, and the trip error over mismatch is left to the real-number model, which
-is not built yet.
+All three runs meet the 1.5 LSB goal at every corner. Mismatch is not
+simulated here; the trip error over mismatch comes from the real-number model
+(``make trip-sigma``) and, trimmed, from ten whole-circuit samples
+(``make trim-mismatch``), both given in the datasheet.
