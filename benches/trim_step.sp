@@ -83,7 +83,8 @@ let threshold = 0
 
 * ---------------------------------------------------------------- codes
 let index = 0
-while index < 32
+let last = 32
+while index < last
   let code = order[index]
   let magnitude = abs(code)
   let pin_sign = code lt 0
@@ -210,7 +211,25 @@ while index < 32
     end
     destroy all
   end
+  * A first step of the wrong sign means the decode or the loads are crossed,
+  * and the table of the other codes would only repeat it, so they are not run.
+  if index eq 1 and trip[1] ge trip[0]
+    let last = 2
+  end
   let index = index + 1
+end
+
+if last eq 2
+  let step = 1000*(trip[0] - trip[1])
+  let value = 1000*trip[0]
+  echo "offset_0_mv = $&value"
+  let value = 1000*trip[1]
+  echo "offset_p1_mv = $&value"
+  echo "step_min_mv = $&step"
+  echo "step_max_mv = $&step"
+  echo "wrong_sign_steps = 1"
+  echo "trim_step: code +1 raised the trip, so codes -15 to -1 and +2 to +15 were not run"
+  quit 0
 end
 
 * ---------------------------------------------------------------- figures

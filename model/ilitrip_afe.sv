@@ -36,6 +36,7 @@ module ilitrip_afe (
     // transition moves up.
     real trim_shift_mv [31];
     bit  trim_given    [31];
+    bit  trim_table    = 1'b1;   // cleared by a parameter file without trim shifts
 
     // Lint does not count the seed of $dist_normal as read.
     /* verilator lint_off UNUSEDSIGNAL */
@@ -87,10 +88,13 @@ module ilitrip_afe (
             end
             $fclose(file);
 
-            // A file must give the shift of every code.
+            // A file gives the shift of every code, or none, and then the
+            // model runs at code 0 only.
             trim_read = 0;
             foreach (trim_given[index]) trim_read += trim_given[index];
-            if (trim_read != 31) $fatal(1, "model parameters: %0d trim shifts in %s, 31 expected", trim_read, path);
+            if (trim_read != 31 && trim_read != 0)
+                $fatal(1, "model parameters: %0d trim shifts in %s, 31 or none expected", trim_read, path);
+            trim_table = (trim_read == 31);
         end
 
         if (!$value$plusargs("model_seed=%d", noise_seed)) noise_seed = 1;
@@ -176,8 +180,11 @@ module ilitrip_afe (
 
     initial cmp = 1'b0;
 
-    always @(posedge strobe)
+    always @(posedge strobe) begin
+        if (cmp_en && trim_code != 0 && !trim_table)
+            $fatal(1, "trim code %0d with no trim table in the model parameters", trim_code);
         if (cmp_en)
             cmp <= (top - vcm + comparator_noise()) < 1.0e-3 * (cmp_offset_mv + trim_shift_mv[trim_code + 15]);
+    end
 
 endmodule

@@ -26,6 +26,8 @@ RECORDS = ROOT / "build" / "records"
 SEARCH = ROOT / "build" / "trip_levels"                           # make trip-levels
 TRIMMED_TRIP = ROOT / "build" / "trimmed_trip" / "spec" / "trimmed_trip"  # make trimmed-trip
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+PARAMETER_CONFIG = "runs/model_records.toml"   # block parameters with the trim table
+PARAMETER_BENCH = "model_records"
 
 # ---------------------------------------------------------------- conversion timing of the record bench
 # Conversion n starts at 300 us + 800 us x n and prints its EOC 733.3 us later.
@@ -58,7 +60,7 @@ MISMATCH_SEED = 1
 # range on typical process, from the corners of runs/trim_drift.toml.
 NOISE_SEED = 1
 TRIM_CORNER = "tt"
-DRIFT_CONFIG = "runs/trim_drift.toml"
+DRIFT_CONFIG = "runs/model_records.toml"
 DRIFT_CORNERS = ["tt_cold", "tt_hot"]
 TEMPERATURES = {"tt_cold": -20, "tt": 27, "tt_hot": 85}
 TRIMMED_GOAL = 0.25                 # LSB at 3 sigma without the rounding, each corner
@@ -66,22 +68,22 @@ DRIFT_GOAL = 0.4                    # the same over temperature
 
 
 # ---------------------------------------------------------------------------
-# block parameters from the model_sndr bench
+# block parameters from the model_records bench
 # ---------------------------------------------------------------------------
-def corner_parameters(corners, jobs, config="signoff/ilitrip.toml", name="parameters"):
-    """Runs model_sndr at the corners and returns {corner: parameter dict}."""
+def corner_parameters(corners, jobs, config=PARAMETER_CONFIG, name="parameters"):
+    """Runs the model_records bench at the corners and returns {corner: parameter dict}."""
     out = RECORDS / name
-    command = ["signoff", "sim", config, "model_sndr", "--corner", ",".join(corners),
+    command = ["signoff", "sim", config, PARAMETER_BENCH, "--corner", ",".join(corners),
                "-j", str(jobs), "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (RECORDS / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise MeasurementError(f"model_sndr runs failed, see {RECORDS / f'{name}.log'}")
+        raise MeasurementError(f"{PARAMETER_BENCH} runs failed, see {RECORDS / f'{name}.log'}")
     found = {}
     for corner in corners:
-        path = out / "spec" / "model_sndr" / corner / PARAMETER_FILE
+        path = out / "spec" / PARAMETER_BENCH / corner / PARAMETER_FILE
         if not path.is_file():
-            raise MeasurementError(f"{path} is missing after the model_sndr run")
+            raise MeasurementError(f"{path} is missing after the {PARAMETER_BENCH} run")
         found[corner] = read_parameters(path)
     return found
 
@@ -555,7 +557,7 @@ def main(argv=None):
         RECORDS.mkdir(parents=True, exist_ok=True)
         parameters = corner_parameters(corners, options.jobs)
         image = compile_model(RECORDS / "image")
-        result = {"model": "real-number model, block parameters of each corner from model_sndr runs",
+        result = {"model": "real-number model, block parameters of each corner from model_records runs (runs/model_records.toml)",
                   "parameters": parameters}
 
         if options.record == "transfer":

@@ -73,7 +73,7 @@ def linearity_plot(transfer, target):
 
 
 def spectrum_plot(corner, target):
-    log = RECORDS / "parameters" / "spec" / "model_sndr" / corner / "model" / "model.log"
+    log = RECORDS / "parameters" / "spec" / "model_records" / corner / "model" / "model.log"
     codes = sine_codes(parse_record(log.read_text()))
     window = blackman_harris(codes.size)
     power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
