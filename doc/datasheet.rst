@@ -383,9 +383,9 @@ the table.
      - LSB
      - model, [4]
    * - SNDR, 120 Hz, 1.4 V p-p about 0.75 V at the cell pin
-     - 49.24
-     - 49.35
-     - 49.40
+     - 49.10
+     - 49.22
+     - 49.25
      - dB
      - model, [2]
    * - Model against transistors at the eight DC levels, code difference
@@ -414,14 +414,14 @@ the table.
      - extracted array, [1]
    * - Comparator offset, sigma of 30 fixed-seed samples at tt
      -
-     - 0.69
+     - 0.77
      -
      - mV
      - schematic, [1]
    * - Comparator noise, rms, estimate from ``.noise``
-     - 145
-     - 155
+     - 161
      - 173
+     - 193
      - uV
      - schematic, [1]
    * - Preamplifier gain at the corner's supply
@@ -435,6 +435,24 @@ the table.
      - 12.0
      - 13.2
      -
+     - schematic, [1]
+   * - Trim step at the comparator input, smallest of codes -15 to +15
+     - 0.283
+     - 0.327
+     - 0.390
+     - mV
+     - schematic, [1]
+   * - Trim step at the comparator input, largest of codes -15 to +15
+     - 0.333
+     - 0.393
+     - 0.466
+     - mV
+     - schematic, [1]
+   * - Trim range from code 0 to +15 or -15, smaller way
+     - 4.60
+     - 5.41
+     - 6.40
+     - mV
      - schematic, [1]
    * - Divider and mux gain error, 700 to 1000 mV
      - 0.0005
@@ -582,7 +600,9 @@ that loads it.
 The trim_step bench runs the comparator with its bias and the decode from the
 five ``trim`` pins, and ramps the input at every code from -15 to +15 in one
 deck, reading only the comparator's ports. The step is the fall of the trip
-from one code to the next, in mV at the comparator's input. The switch resistance comes from the trim_switch bench, which sets
+from one code to the next, in mV at the comparator's input. A first step (0
+to +1) of the wrong sign stops the bench there, since the decode or the loads
+are then crossed. The switch resistance comes from the trim_switch bench, which sets
 the current of the weakest closed switch against that of one segment at
 codes 0, 8, 12 and 14 each way. Runs: [1].
 
@@ -790,7 +810,10 @@ fixed-seed mismatch samples of the model at each corner's block parameters
 (capacitor and divider sigmas from the kit's models, comparator offset sigma
 0.774 mV from 30 cmp_offset samples at tt), and then searches the trips
 with the noise off. The trim step of each code is the trim_step block run at
-the same corner. Over temperature, each sample's code found at tt and 27 C is
+the same corner. The record was made when the model_sndr bench itself made
+the trim_step run; ``make trip-sigma`` now takes the same block runs from the
+``model_records`` bench of ``runs/model_records.toml``, and the CI benches of
+the model run at code 0 without them. Over temperature, each sample's code found at tt and 27 C is
 applied at -20 and 85 C with that corner's block parameters, with the
 comparator's mismatch offset held constant. The table gives the trimmed
 error as mean and 3 sigma in LSB, from the ideal transition (rounding left
@@ -854,9 +877,9 @@ samples untrimmed (BOR, ff_hot) and the specification's 3 LSB. The searches
 found codes -6 to +8 and rejected no sample.
 
 Without mismatch the model's search finds code +2 at each corner, where the
-trimmed_trip bench finds @@CODES@@: the model's untrimmed trips lie 0.11 to
-0.13 LSB below the whole circuit's at tt since the preamplifier loads were
-segmented, and the cause is not yet found. This is listed in
+trimmed_trip bench finds 0, +1 and 0 at tt, ss_cold and ff_hot: the model's
+untrimmed trips lie 0.05 to 0.16 LSB below the whole circuit's since the
+preamplifier loads were segmented, and the cause is not yet found. This is listed in
 ``signoff/pending``.
 
 7. Converter curves
@@ -873,7 +896,7 @@ At 1250 codes per second a 120 Hz tone repeats every 125 codes, so the record
 is not coherent with its 4096 codes and the 4-term Blackman-Harris window is
 used. An ideal 8-bit quantizer reads 48.61 dB in this test, and 48.61 to
 49.78 dB with an input offset of a fraction of an LSB, because the
-quantization error repeats with the tone. The model reads 49.24 to 49.40 dB,
+quantization error repeats with the tone. The model reads 49.10 to 49.25 dB,
 within that range. The spectrum below is the worst corner, ss_cold.
 
 .. image:: model_spectrum.png
@@ -904,12 +927,12 @@ power bench of run [1].
    * - analog total
      - 1.472
      - power bench
-   * - controller: internal 0.070, switching 0.023, leakage 0.002
-     - 0.096
+   * - controller: internal 0.070, switching 0.026, leakage 0.002
+     - 0.098
      - routed netlist, OpenSTA at tt_025C_1v80 with the activity of a
        gate-level run of the same two conversions
    * - total
-     - 1.568
+     - 1.570
      - limit 12 uW, stretch 6 uW
 
 The potentiometer's own 4.5 uA from ``vref`` is the board's and is not
@@ -931,15 +954,15 @@ bench of run [1], on the routed netlist with its extracted RC.
    * - Figure
      - Value
    * - Cells, taps and fillers left out
-     - 548
+     - 584
    * - Cell area
-     - 4463 um2
+     - 4644.5 um2
    * - Routing and antenna violations
      - 0
    * - Setup slack, slow and fast corner
-     - 997.39 ns, 999.00 ns
+     - 997.39 ns, 998.99 ns
    * - Hold slack, slow and fast corner
-     - 0.501 ns, 0.192 ns
+     - 0.522 ns, 0.194 ns
 
 Each corner is timed alone with its own extracted RC (max at slow, min at
 fast). The setup slack is large because the 15 kHz clock gives each phase

@@ -321,9 +321,17 @@ The table lists every finding with the test or run that covers it.
        loaded machine, not the README's 14 min 29 s, before a new
        whole-circuit bench was added.
      - The trimmed_trip bench takes six whole-circuit runs a corner (five
-       probes and one check of four levels), one thread a corner. The README
-       gives the last CI time with the core count.
-     - ``.ci/run`` on a clean clone: @@CI_TIME@@ on 8 cores.
+       probes of two conversions and one check of four levels). The first
+       clean-clone run of the trimmed revision took 36 min 15 s: the
+       segmented loads add about 460 resistor nodes to every whole-circuit
+       run (the function bench at tt took 747 s, against about 7 minutes
+       before), and each model bench made its own trim_step run. The model
+       benches in CI now run at code 0 without the trim table, the two model
+       benches of a corner share their block runs, trim_step stops at a
+       first step of the wrong sign (so the trim_sign fault takes about a
+       minute a corner), and the longest project benches start first. The
+       README gives the last CI time with the core count.
+     - ``.ci/run`` on a clean clone with an empty HOME: 24 min 41 s on 8 cores (make test 1476 s), both configurations SIGNOFF PASS.
    * - W7
      - minor
      - In a three-conversion test-mode run ``vin`` fell to 0.249 V at ff_hot
@@ -383,7 +391,7 @@ The table lists every finding with the test or run that covers it.
      - Switches of W 6 um, r under 0.03 unit at ss_cold and 1.62 V; step
        ceiling 0.7 mV.
      - trim_switch row in CI (0.023 unit at ss_cold, 1.62 V); trim_step rows
-       at every corner (largest step @@STEP_MAX@@ mV, ff_hot).
+       at every corner (largest step 0.466 mV, ff_hot).
    * - R23
      - serious
      - The step grows with absolute temperature and the offset does not, so a

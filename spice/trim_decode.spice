@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 * trim4 is the sign. A high gate inserts its segment, so each magnitude bit
 * goes to the pre_p load for a positive code and to the pre_n load for a
-* negative one. Minus zero inserts nothing.
+* negative one. Minus zero inserts nothing. Each gate is the smallest of its
+* kind: it drives one 6 um trim pfet gate and about 5 fF of wire, and switches
+* only when a new trim is loaded at an EOC.
 .subckt trim_decode trim4 trim3 trim2 trim1 trim0
 + trim_p3 trim_p2 trim_p1 trim_p0 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss
 

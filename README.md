@@ -23,6 +23,7 @@ The signal path and the controller are shown below.
                                    ^ mux_sel      +------------------------+   +------------+
                                    |                ^ sample, sample_top, dac[7:0]   ^ strobe, nbias
  clk, rst_n, straps --> ilitrip_ctrl (SystemVerilog, d_cosim with Verilator) ------- bias <- cmp_en
+ trim[4:0] -----------> |  --> trim_q[4:0] --> trim_decode --> trim_p[3:0], trim_n[3:0] --^
                         --> soft_rst_n, cnt_en, eoc, vc_bat_mux, out[7:0], data_en
 ```
 
@@ -32,11 +33,12 @@ The signal path and the controller are shown below.
 | input_mux | `spice/input_mux.spice` | two transmission gates and a select inverter |
 | cap_dac | `spice/cap_dac.spice`, `layout/cap_dac.py` | 40 MIM units of 34 fF, bridge-split 16 8 4 2 1 + dummy / bridge 1 / 4 2 1, top-plate reset switches, bottom-plate switch transistors; drawn, and extracted in every bench |
 | plate_driver | `spice/plate_driver.spice` | break-before-make gates of one bottom plate, with variants for the LSB side and the dummy, and the late fall that the bit drivers share |
-| comparator | `spice/comparator.spice` | resistively loaded nMOS preamplifier, StrongARM latch, set-reset latch |
+| comparator | `spice/comparator.spice` | nMOS preamplifier loaded by 100 equal res_high_po_0p35 segments a side, with trim groups of 8, 4, 2 and 1 segments shorted by pfets; StrongARM latch, set-reset latch |
+| trim_decode | `spice/trim_decode.spice` | sky130_fd_sc_hd gates that decode the registered sign and magnitude into the eight trim switch gates |
 | bias | `spice/bias.spice` | res_high_po reference into a diode nfet, mirrored to the preamplifier tail, gated by `cmp_en` |
 | front end | `spice/afe.spice` | the blocks above with their sky130_fd_sc_hd interface cells and wire loads |
-| controller | `rtl/ilitrip_ctrl.sv` | twelve-cycle conversion, reset monitor, test mode; routed on sky130hd by `flow/` |
-| model | `model/ilitrip_afe.sv`, `model/ilitrip_model.sv` | real-number front end (divider, mux, one weight per bit, comparator offset and noise, `vref` droop) around the controller RTL |
+| controller | `rtl/ilitrip_ctrl.sv` | twelve-cycle conversion, reset monitor, test mode, the straps and the trim registered at each EOC; routed on sky130hd by `flow/` |
+| model | `model/ilitrip_afe.sv`, `model/ilitrip_model.sv` | real-number front end (divider, mux, one weight per bit, comparator offset, noise and trim step per code, `vref` droop) around the controller RTL |
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -58,23 +60,31 @@ logic rows run the controller's RTL and its routed netlist.
 | function_typical, normal-mode errors | 0 | 0 | tt | extracted array, other blocks schematic |
 | function_corners, normal-mode errors | 0 | 0 at every corner | | extracted array, other blocks schematic |
 | trip_3lsb, test-mode trip errors at POR and BOR +-3 LSB | 0 | 0 at every corner | | extracted array, other blocks schematic |
-| dc_code_error, eight DC levels (see the note below) | at most 2 LSB | 0.137 LSB | ff_hot | extracted array, other blocks schematic |
-| cmp_offset_sigma, 30 fixed-seed samples | at most 1.5 mV | 0.691 mV | tt | schematic |
+| dc_code_error, eight DC levels (see the note below) | at most 2 LSB | 0.137 LSB | tt | extracted array, other blocks schematic |
+| cmp_offset_sigma, 30 fixed-seed samples | at most 1.5 mV | 0.774 mV | tt | schematic |
 | dac_boundary_steps, codes 7 to 8 and 127 to 128 | at most 0.5 LSB | 0.087, 0.075 and 0.102 LSB at tt, ss_cold and ff_hot | ff_hot | extracted array (`signoff/cap_dac.toml`) |
-| cmp_noise (stretch), from .noise | at most 300 uV | 173 uV | ff_hot | schematic, estimate |
-| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.57 uW (analog 1.47, controller 0.096) | tt | extracted array, other blocks schematic; controller routed, OpenSTA |
+| cmp_noise (stretch), from .noise | at most 300 uV | 193 uV | ff_hot | schematic, estimate |
+| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.57 uW (analog 1.47, controller 0.098) | tt | extracted array, other blocks schematic; controller routed, OpenSTA |
 | power_low (stretch) | at most 6 uW | 1.57 uW | tt | as power |
-| model_sndr, 120 Hz, 1.4 V p-p, mux held | at least 46 dB | 49.24 dB (49.35 at tt, 49.40 at ff_hot) | ss_cold | model, block parameters from the extracted array and schematics |
+| model_sndr, 120 Hz, 1.4 V p-p, mux held | at least 46 dB | 49.10 dB (49.22 at tt, 49.25 at ff_hot) | ss_cold | model, block parameters from the extracted array and schematics |
 | model_agreement, eight DC levels | at most 1 LSB | 0 at every corner | | model against extracted array and schematics |
-| logic_bench, controller around the model | 0 | 0 failed checks | | RTL and model in Icarus |
+| logic_bench, controller around the model | 0 | 0 of 105 checks failed | | RTL and model in Icarus |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | logic_route, routing and antenna violations | 0 | 0 | | routed controller, stock OpenROAD flow |
-| logic_slack, setup and hold at slow and fast corners, 5 % derate | at least 0 ns | 0.192 ns (hold, fast corner) | | routed controller with extracted RC |
+| logic_slack, setup and hold at slow and fast corners, 5 % derate | at least 0 ns | 0.194 ns (hold, fast corner) | | routed controller with extracted RC |
 | divider_gain (the project's own row) | at most 0.75 LSB | 0.0006 LSB | ff_hot | schematic |
 | hold_droop (the project's own row), code 127 held for one conversion | at most 0.1 LSB | 0.063 LSB | ff_hot | extracted array, drivers schematic |
 | hold_droop_low_supply (the project's own row), ff, 85 C, 1.62 V | at most 0.1 LSB | 0.066 LSB | | as hold_droop |
-| preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.78 | ff_hot at 1.62 V | schematic |
-| logic_directed_cases (the project's own row) | 0 | 0 of 46 checks failed | | RTL in Icarus |
+| preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.77 | ff_hot at 1.62 V | schematic |
+| logic_directed_cases (the project's own row) | 0 | 0 of 64 checks failed | | RTL in Icarus |
+| trim_step_min (the project's own row), every step from -15 to +15 | at least 0.2 mV | 0.283 mV (0.327 at tt, 0.390 at ff_hot) | ss_cold | schematic |
+| trim_step_max (the project's own row) | at most 0.7 mV | 0.466 mV (0.393 at tt, 0.333 at ss_cold) | ff_hot | schematic |
+| trim_step_sign (the project's own row), steps that do not lower the trip | 0 | 0 at every corner | | schematic |
+| trim_range_up and trim_range_down (the project's own rows), code 0 to +15 and to -15 | at least 4 mV | 4.60 and 4.60 mV (5.41 and 5.42 at tt, 6.40 and 6.41 at ff_hot) | ss_cold | schematic |
+| trim_switch_ron (the project's own row), weakest closed switch, ss_cold at 1.62 V | at most 0.03 segment | 0.023 segment | | schematic |
+| trim_path (the project's own row), 32 trim words through the controller and the decode | 0 | 0 errors at every corner | | co-simulated RTL, decode schematic |
+| trimmed_trip_codes (the project's own row), wrong codes at 0.25 LSB either side of codes 137 and 155 after the tester's search | 0 | 0 at every corner, codes found 0, +1 and 0 at tt, ss_cold and ff_hot | | extracted array, other blocks schematic |
+| trimmed_trip_range (the project's own row), search ended at -15 or +15 | 0 | 0 at every corner | | as trimmed_trip_codes |
 
 At a code centre a right code reads under 0.5 LSB whatever its analog error,
 so the dc_code_error figure says only that all eight levels gave their codes.
@@ -84,46 +94,73 @@ one LSB is measured by the trip-level search below.
 
 The trip voltages come from one run of `make trip-levels` on the same
 circuits (extracted array, lsb reset by its nfet alone), outside CI, without
-mismatch. The error is from the programmed 800 and 910 mV, with the rounding
-to the threshold codes 137 and 155 included (+0.47 and -0.31 LSB), and the goal
-is 1.5 LSB at the worst corner.
+mismatch and with the trim at code 0. The error is from the programmed 800 and
+910 mV, with the rounding to the threshold codes 137 and 155 included (+0.47
+and -0.31 LSB), and the goal is 1.5 LSB at the worst corner.
 
 | Corner | POR trip | POR error | BOR trip | BOR error |
 |---|---|---|---|---|
-| tt | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB |
-| ss_cold | 801.42 mV | +0.24 LSB | 906.88 mV | -0.53 LSB |
-| ff_hot | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB |
+| tt | 802.29 mV | +0.39 LSB | 907.47 mV | -0.43 LSB |
+| ss_cold | 802.00 mV | +0.34 LSB | 907.47 mV | -0.43 LSB |
+| ff_hot | 802.29 mV | +0.39 LSB | 907.47 mV | -0.43 LSB |
 
 The model's nominal trips (`make trip-sigma`, each corner's block parameters)
-lie within 0.33 mV (0.056 LSB) of these at every corner. Over 200 fixed-seed
-mismatch samples of the model (capacitor and divider sigmas from the kit's
-models, comparator offset sigma 0.691 mV from the cmp_offset samples) the
-worst trip error at 3 sigma is 1.26 LSB, at BOR and ff_hot, against the
-specification's 3 LSB. The datasheet gives the table and plot, and the
-model's transfer curve (DNL at most 0.16 LSB, INL at most 0.11 LSB, no
-missing code, `make transfer`).
+lie 0.27 to 0.93 mV (0.05 to 0.16 LSB) below these; before the preamplifier
+loads were segmented for the trim they agreed within 0.33 mV, and the cause of
+the gap is open in `signoff/pending`. Over 200 fixed-seed mismatch samples of
+the model (capacitor and divider sigmas from the kit's models, comparator
+offset sigma 0.774 mV from the cmp_offset samples) the worst untrimmed trip
+error at 3 sigma is 1.29 LSB, at BOR and ff_hot, against the specification's
+3 LSB. The datasheet gives the table and plot, and the model's transfer curve
+(DNL at most 0.16 LSB, INL at most 0.12 LSB, no missing code, `make
+transfer`).
+
+### Offset trim
+
+The trim moves the comparator's trip by 0.283 to 0.466 mV a step (0.085 to
+0.141 LSB at the cell pin) with a range of at least 4.6 mV each way,
+and the tester's search on the whole circuit without mismatch found codes
+0, +1 and 0 at tt, ss_cold and ff_hot, with no wrong code at 0.25 LSB either
+side of the transitions into 137 and 155 (trimmed_trip rows of the CI run
+above). The records outside CI give the trimmed trip:
+
+| Record | Source | Untrimmed | Trimmed | Goal |
+|---|---|---|---|---|
+| `make trim-mismatch`, 10 fixed-seed samples at tt, worst of POR and BOR from the transitions | whole circuit, extracted array, other blocks schematic | 0.425 LSB | 0.125 LSB, codes -4 to +1, none rejected | 0.25 LSB |
+| `make trim-drift`, code found at tt and 27 C (0) applied at -20 and 85 C | as above | | moves by at most 0.050 LSB | 0.2 LSB |
+| `make trip-sigma`, 200 samples a corner, tester's search with noise, from the transitions at 3 sigma | model | 1.29 LSB with the rounding | 0.233 LSB (ff_hot, BOR) | 0.25 LSB |
+| the same, tt code applied at -20 and 85 C | model | | 0.253 LSB (-20 C, BOR) | 0.4 LSB |
+| the same, from the programmed levels (rounding included) at 3 sigma | model | 1.29 LSB | 0.592 LSB at the corners, 0.687 LSB over temperature | 3 LSB (specification) |
+
+Without mismatch the model's search finds code +2 at every corner, two steps
+above the circuit's at tt and ff_hot, which follows from the 0.11 to 0.16 LSB
+gap above; it is listed in `signoff/pending`.
 
 The same CI run printed the figures below without a row of their own. The
 decision times come from `signoff sim signoff/ilitrip.toml cmp_offset
---corner C --samples 0`, one run at each corner without mismatch, made before
-the array was drawn.
+--corner tt,ss_cold,ff_hot --samples 0`, one run at each corner without
+mismatch, on the segmented loads of this revision (schematic).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | preamplifier gain at the corner's supply (cmp_noise bench) | 13.7 | 13.2 | 13.8 |
 | DAC step 7 to 8, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.070 | 1.060 | 1.083 |
 | DAC step 127 to 128, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.087 | 1.075 | 1.102 |
-| comparator decision time (cmp_offset deck, no mismatch) | 0.65 ns | 3.6 ns | 0.43 ns |
+| comparator decision time (cmp_offset deck, no mismatch) | 0.81 ns | 3.4 ns | 0.53 ns |
 
 In the same run `signoff run signoff/cap_dac.toml` ended in SIGNOFF PASS:
 DRC clean in Magic and KLayout, LVS matched by netgen, the boundary-step row
 met at every corner, and the planted fault `bottom_plate` (a bit-7 unit joined
 to the bit-6 plate) caught by LVS. `signoff run signoff/ilitrip.toml` also ended in
-SIGNOFF PASS, with every row met and `signoff/pending` empty, and caught its
-three planted faults: `divider_ratio` (four units below the tap) by
-divider_gain, `msb_swap` (bits 7 and 6 exchange their unit counts in the
-layout and the schematic alike, so LVS still matches) by model_sndr, and
-`debounce_early` (the debounce confirms one code early) by logic_bench.
+SIGNOFF PASS, with every row met, and caught its four planted faults:
+`divider_ratio` (four units below the tap) by divider_gain (18.96 LSB),
+`msb_swap` (bits 7 and 6 exchange their unit counts in the layout and the
+schematic alike, so LVS still matches) by model_sndr (9.97 dB),
+`debounce_early` (the debounce confirms one code early) by logic_bench (21
+failed checks), and `trim_sign` (the decode drives each magnitude bit to the
+other side's load) by trim_step_min (-0.46 mV at ff_hot). `signoff/pending`
+holds one row, the model's trim code (above), which is a record outside CI
+and no row of signoff's.
 
 The drawn array takes 6075 um2 (`cap_dac.area_um2` of the same run). Its
 extraction puts 3.27 fF from the lsb node to fixed nodes, against a budget of
@@ -142,23 +179,26 @@ the LSB-side units form one group at the centre, as the picture below shows
 The power figure counts every current from `vdd`, `vcell`, `vref` and `vcm`
 over two conversions at tt: about 0.82 uW from `vdd` and 0.65 uW from the
 cell through the divider. The potentiometer's own 4.5 uA from `vref` is the
-board's and is printed apart. The controller's 0.096 uW (internal 0.070,
-switching 0.023, leakage 0.002) comes from OpenSTA's `report_power` on the
+board's and is printed apart. The controller's 0.098 uW (internal 0.070,
+switching 0.026, leakage 0.002) comes from OpenSTA's `report_power` on the
 routed netlist at tt_025C_1v80, with the switching activity of an Icarus
 gate-level run of the same two conversions around the model, made by `make
 flow` before `signoff run`. The power bench adds it to the analog part, since
 the co-simulated controller draws no supply current in ngspice.
 
-The controller has 548 cells in 4463 um2 on sky130hd, routed by the stock
+The controller has 584 cells in 4644.5 um2 on sky130hd, routed by the stock
 OpenROAD flow with no violation (logic_flow bench of the same CI run, on the
 routed netlist with extracted RC). Timed one corner at a time with a 5 %
-derate, its worst slack is the hold slack of 0.192 ns at the fast corner
+derate, its worst slack is the hold slack of 0.194 ns at the fast corner
 (ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
 1.60 V), since each phase of the 15 kHz clock lasts 33 us.
 
-`make test` took 865 s in that CI run and the whole `.ci/run` 14 min 29 s on
-this machine's 8 cores, within the 30-minute aim. The 20 ms whole-circuit
-transient (function bench) takes about 7 minutes on one thread.
+`make test` took 1476 s in that CI run and the whole `.ci/run` 24 min 41 s on
+this machine's 8 cores, with an empty HOME on a clean clone, within the
+30-minute limit. The 20 ms whole-circuit transient (function bench) took 625
+to 705 s a corner on one thread in that run, with eight benches running at a
+time; the segmented comparator loads made every whole-circuit run slower (see
+the design review, W6).
 
 The circuit has no feedback amplifier, and its only bias is fed from a
 resistor, so no stability or start-up run applies.
@@ -187,11 +227,15 @@ make run     # the normal-mode whole-circuit run at tt, then Soft_rst, EOC and c
 make test    # pytest, the controller testbench, and signoff run on each configuration in signoff/
 ```
 
-`make run` takes about seven minutes on one core. `make test` is what CI runs
+`make run` takes about ten minutes on one core. `make test` is what CI runs
 (`.ci/run`), and it prints the open items of `signoff/pending` at the end.
 Both build the drawn array into `build/gds/cap_dac.gds` first (`make layout`).
 
-The records outside CI have targets of their own, listed below.
+The records outside CI have targets of their own, listed below. The model's
+records take their block parameters from the `model_records` bench of
+`runs/model_records.toml`, which adds the trim_step run that gives the model
+its trim table. The model benches in CI run at trim code 0 and leave that run
+out.
 
 | Target | Run | Record |
 |---|---|---|
@@ -202,7 +246,7 @@ The records outside CI have targets of their own, listed below.
 | `make tables` | the sizing tables in `python/tables/` | |
 | `make flow` | the controller through the stock OpenROAD flow and its gate-level power, about 2 minutes on 2 cores; `make test` runs it first | |
 | `make transfer` | the model's transfer curve at each corner, with INL and DNL | `doc/datasheet.rst` |
-| `make trip-sigma` | the model's trip error over 200 mismatch samples at each corner, and its nominal trips beside `make trip-levels` | `doc/datasheet.rst` |
+| `make trip-sigma` | the model's trip error over 200 mismatch samples at each corner, untrimmed and trimmed by the tester's search, and over temperature with the code found at 27 C; its nominal trips beside `make trip-levels` and its codes beside `make trimmed-trip` | `doc/datasheet.rst` |
 | `make record-plots` | the model plots in `doc/` from the two records above | |
 | `make trimmed-trip` | the trimmed_trip bench at the three locked corners, as in CI, with its logs in `build/trimmed_trip` for `make trip-sigma` to compare | |
 | `make trim-mismatch` | the tester's search and the trip-level search before and after trim on 10 fixed-seed mismatch samples at tt, five at a time, about 80 minutes | `doc/datasheet.rst`, section 6 |
@@ -235,12 +279,12 @@ The folders are laid out as below.
 |---|---|
 | `spice/` | one leaf block a file, and `afe.spice` above them |
 | `layout/` | the drawing script of the cap_dac array |
-| `runs/` | configurations of the runs outside CI (trip levels, crossing corners, mismatch, a whole-circuit fault run) |
+| `runs/` | configurations of the runs outside CI (trip levels, crossing corners, mismatch, a whole-circuit fault run, trim mismatch and drift, the vin and strobe kicks) |
 | `rtl/` | controller, co-simulation wrapper, directed testbench, the testbench around the model, the reset test and their Makefile |
 | `model/` | real-number model of the front end, the whole IP around the controller RTL, and its record testbench |
 | `flow/` | the controller's stock-flow settings, constraints, and the scripts for its routing and gate-level power |
 | `benches/` | ngspice decks named after their benches, board sources, the array with its drivers (`array.inc`) and the whole-IP netlist |
-| `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, sizing tables and plots |
+| `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, the tester's trim search and its whole-circuit bench, sizing tables and plots |
 | `tests/` | pytest cases of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | `ilitrip.toml` (whole IP), `cap_dac.toml` (drawn array), the copied locked limits and `pending` |
 | `doc/` | design review table, design failure notes and plots |
@@ -249,14 +293,17 @@ The folders are laid out as below.
 
 These were seen in block and whole-circuit runs.
 
-- The converter steps into each threshold code about 0.24 LSB below the ideal
-  transition at every corner (the trip-level search). The model's block
-  parameters account for it within 0.06 LSB. At code 137 and tt the extracted
-  bit weights stand 0.04 % short of binary (-0.08 LSB), the potentiometer's
-  4.5 uA through the 100 Ohm source of `vref` drops it by 0.45 mV (-0.07 LSB),
-  and the top node holds -0.29 mV after its reset switch opens (-0.09 LSB).
-  The shift is inside the trip budget, and the offset trim of later work
-  removes its constant part.
+- Untrimmed, the converter steps into each threshold code 0.075 to 0.125 LSB
+  below the ideal transition at every corner (`make trip-levels`). The model's
+  block parameters place it 0.17 to 0.27 LSB below: at code 137 and tt the
+  extracted bit weights stand 0.04 % short of binary (-0.08 LSB), the
+  potentiometer's 4.5 uA through the 100 Ohm source of `vref` drops it by
+  0.45 mV (-0.07 LSB), and the top node holds -0.29 mV after its reset switch
+  opens (-0.09 LSB). The two agreed within 0.06 LSB before the preamplifier
+  loads were segmented for the trim; what moved the circuit's trips up by
+  0.15 LSB is not yet found (`doc/failures/model-trim-code-above-circuit.rst`).
+  The wafer-sort trim removes the shift of each die either way, apart from the
+  board's `vref` droop, which the tester's `vref` does not have.
 - The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
   supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
   The row preamp_gain holds the margin of 8 % in CI.
