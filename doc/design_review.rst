@@ -79,9 +79,10 @@ The table lists every finding with the test or run that covers it.
      - The trip budget counted quantization and left out mismatch. A 1.5 mV
        3-sigma comparator offset gave a trip error of 2.88 to 3.41 LSB.
      - Trip budget rewritten, comparator offset target 1.0 mV.
-     - cmp_offset bench (30 seeds), 0.691 mV against the 1.0 mV target, and
-       the trip error at 3 sigma from the model over 200 mismatch samples
-       (``make trip-sigma``): 1.26 LSB at worst, BOR at ff_hot. The
+     - cmp_offset bench (30 seeds), 0.774 mV against the 1.0 mV target with
+       the segmented loads (0.691 mV before), and the trip error at 3 sigma
+       from the model over 200 mismatch samples (``make trip-sigma``):
+       1.29 LSB at worst untrimmed, BOR at ff_hot, and 0.59 LSB trimmed. The
        datasheet gives the run.
    * - R7
      - serious
@@ -292,7 +293,11 @@ The table lists every finding with the test or run that covers it.
        potentiometer's current (-0.07 LSB) and the top node's offset after
        its switch opens (-0.09 LSB). The shift lies within the trip budget.
      - The trip comparison of ``make trip-sigma`` (within 0.056 LSB of the
-       transistor search) and model_agreement in CI.
+       transistor search) and model_agreement in CI. Since the loads were
+       segmented for the trim, the circuit's trips lie 0.075 to 0.125 LSB
+       below the transitions and the model's 0.05 to 0.16 LSB below the
+       circuit's; that gap is open in ``signoff/pending`` and its failure
+       note.
    * - M3
      - minor
      - The debounce count was restarted when ``armed`` changed, but the code

@@ -305,7 +305,7 @@ These were seen in block and whole-circuit runs.
   The wafer-sort trim removes the shift of each die either way, apart from the
   board's `vref` droop, which the tester's `vref` does not have.
 - The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
-  supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
+  supply (10.77 against the 10 that the offset budget assumes), not at ss_cold.
   The row preamp_gain holds the margin of 8 % in CI.
 - The latch's reset edge kicks the preamplifier's pre nodes above `vdd`: up to
   1.18 V at ff_hot and 0.83 V at ss_cold when the preamplifier is driven to
