@@ -60,7 +60,6 @@ MISMATCH_SEED = 1
 # range on typical process, from the corners of runs/trim_drift.toml.
 NOISE_SEED = 1
 TRIM_CORNER = "tt"
-DRIFT_CONFIG = "runs/model_records.toml"
 DRIFT_CORNERS = ["tt_cold", "tt_hot"]
 TEMPERATURES = {"tt_cold": -20, "tt": 27, "tt_hot": 85}
 TRIMMED_GOAL = 0.25                 # LSB at 3 sigma without the rounding, each corner
@@ -513,7 +512,7 @@ def trips_record(corners, parameters, image, options):
         print(f"\nno drift record: it needs the {TRIM_CORNER} corner and at least one drift corner")
         return result
     drift_corners = options.drift_corners.split(",")
-    drift_parameters = corner_parameters(drift_corners, options.jobs, DRIFT_CONFIG, "drift_parameters")
+    drift_parameters = corner_parameters(drift_corners, options.jobs, name="drift_parameters")
     result["drift_parameters"] = drift_parameters
     drift = {}
     for corner in drift_corners:
