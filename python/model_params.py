@@ -3,9 +3,6 @@
 # model_params.py    block runs that set the model's parameters
 # ---------------------------------------------------------------------------
 import argparse
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -23,7 +20,6 @@ from events import read_waveforms  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 PARAMETER_FILE = "model_params.txt"
-SHARED = ROOT / "build" / "model_params"   # block parameters shared between benches
 CODES = 256
 BITS = 8
 TRIM_CODES = range(-15, 16)
@@ -393,45 +389,6 @@ def extract(folder, header, netlist, vref, vcm, trim=True):
     return values, extra
 
 
-# ---------------------------------------------------------------------------
-# block runs shared between benches
-# ---------------------------------------------------------------------------
-# model_sndr and model_vs_transistor ask for the block parameters of the same
-# corner with the same header and cells. The first to ask makes the block runs
-# and the other waits for it and reads its values. The key covers the header,
-# the cells (their comment lines apart, which name the bench), the decks and
-# the scripts, so a mismatch sample, a patched fault or a changed deck has a
-# key of its own.
-def shared_key(header, netlist, vref, vcm, trim):
-    digest = hashlib.sha256()
-    digest.update(header.read_bytes())
-    for line in netlist.read_text().splitlines():
-        if not line.startswith("*"):
-            digest.update(line.encode() + b"\n")
-    for path in sorted((ROOT / "benches").iterdir()) + sorted((ROOT / "python").glob("*.py")):
-        if path.is_file():
-            digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    digest.update(f"{vref!r} {vcm!r} {trim!r}".encode())
-    return digest.hexdigest()[:20]
-
-
-def shared_extract(folder, header, netlist, vref, vcm, trim=True):
-    """extract() once for each key: (values, extra, folder of the block runs, reused)."""
-    place = SHARED / shared_key(header, netlist, vref, vcm, trim)
-    place.mkdir(parents=True, exist_ok=True)
-    with open(place / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = place / "values.json"
-        if record.is_file():
-            data = json.loads(record.read_text())
-            return data["values"], data["extra"], data["folder"], True
-        values, extra = extract(folder, header, netlist, vref, vcm, trim)
-        written = place / "values.json.part"
-        written.write_text(json.dumps({"values": values, "extra": extra, "folder": str(folder)}))
-        written.replace(record)
-        return values, extra, str(folder), False
-
-
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -454,7 +411,7 @@ def main(argv=None):
         netlist = Path(options.netlist or environment("SIGNOFF_NETLIST")).resolve()
         vref = float(environment("SIGNOFF_VREF"))
         vcm = float(environment("SIGNOFF_VCM"))
-        values, extra, runs, reused = shared_extract(folder / "params", header, netlist, vref, vcm, options.trim)
+        values, extra = extract(folder / "params", header, netlist, vref, vcm, options.trim)
         lines = parameter_lines(values, options.trim)
     except (MeasurementError, ValueError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
@@ -467,9 +424,6 @@ def main(argv=None):
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")
     print("cmp_noise_uv is an estimate from .noise, because ngspice devices make no noise in a transient")
-    if reused:
-        print(f"block parameters taken from the block runs in {runs}, made for another bench with the same "
-              "header, cells and decks")
     print(f"param_cpu_s = {spent:.1f}")
     return 0
 
