@@ -19,15 +19,20 @@ build/.setup: requirements.txt
 cosim: setup
 	$(MAKE) -C rtl cosim
 
-# ---------------------------------------------------------------- drawn array
-layout: build/gds/cap_dac.gds
+# ---------------------------------------------------------------- drawn blocks
+DRAWN := cap_dac comparator bias
+
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/cap_dac.gds: layout/cap_dac.py build/.setup
 	$(PYTHON) layout/cap_dac.py
 
-# rewrites the committed doc/cap_dac_layout.png
+build/gds/comparator.gds build/gds/bias.gds: build/gds/%.gds: layout/%.py layout/kit.py build/.setup
+	$(PYTHON) layout/$*.py
+
+# rewrites the committed doc/*_layout.png
 layout-png: build/.setup
-	$(PYTHON) layout/cap_dac.py --png
+	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py --png || exit 1; done
 
 # ---------------------------------------------------------------- controller flow
 # routed through the stock OpenROAD flow, then its gate-level power for the
@@ -97,11 +102,11 @@ transfer: setup layout
 trip-sigma: setup layout
 	$(PYTHON) python/model_records.py trips --jobs 2 --samples 200
 
-# strobe kick on the pre nodes, the trim switches and a floating top node, on
-# the schematic
+# strobe kick on the pre nodes, the input pair, the trim switches and a
+# floating top node, on the schematic, whose device names the record probes
 strobe-kick: setup layout
 	signoff sim runs/strobe_kick.toml strobe_kick --corner tt,ss_cold,ff_hot,ff_hot_lowvdd -j 2 \
-	    --out build/strobe_kick
+	    --schematic --out build/strobe_kick
 
 # rewrites the committed model plots in doc/ from the two records above
 record-plots: setup

@@ -52,7 +52,7 @@ Xload    out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2
 set noaskquit
 
 * ---------------------------------------------------------------- saved signals
-save v(vdd) v(inn) v(xcmp.pre_p) v(xcmp.pre_n)
+save v(vdd) v(inn) v(xcmp.pre_p) v(xcmp.pre_n) v(xcmp.tail) v(xcmp.sa_tail) v(xcmp.drain_a) v(xcmp.drain_b)
 save v(xcmp.group3_p) v(xcmp.group2_p) v(xcmp.group1_p) v(xcmp.group0_p)
 save v(xcmp.group3_n) v(xcmp.group2_n) v(xcmp.group1_n) v(xcmp.group0_n)
 save @m.xcmp.xmtrim_p3.msky130_fd_pr__pfet_01v8[ibd] @m.xcmp.xmtrim_p3.msky130_fd_pr__pfet_01v8[ibs]
@@ -71,6 +71,8 @@ let switch_peak  = -1
 let current_peak = -1
 let charge_peak  = -1
 let top_peak     = 0
+let pair_peak    = 0
+let oxide_peak   = 0
 let top_residual = 0
 let lsb_top      = 0.9/256
 
@@ -111,6 +113,12 @@ foreach code 0 15 -15
     let switch = max(switch, vecmax(v(xcmp.group1_n) - supply))
     let switch = max(switch, vecmax(v(xcmp.group0_n) - supply))
 
+    * input pair drain to source, and the latch input gates to their channel ends
+    let pair  = max(vecmax(v(xcmp.pre_p) - v(xcmp.tail)), vecmax(v(xcmp.pre_n) - v(xcmp.tail)))
+    let oxide = max(vecmax(abs(v(xcmp.pre_p) - v(xcmp.drain_a))), vecmax(abs(v(xcmp.pre_n) - v(xcmp.drain_b))))
+    let oxide = max(oxide, vecmax(abs(v(xcmp.pre_p) - v(xcmp.sa_tail))))
+    let oxide = max(oxide, vecmax(abs(v(xcmp.pre_n) - v(xcmp.sa_tail))))
+
     * largest forward junction current of the trim pfets, and the charge that
     * junction passes over one strobe period
     let cycle   = (time ge 5u)*(time lt 9u)
@@ -134,7 +142,7 @@ foreach code 0 15 -15
     let top_move   = vecmax(abs(v(inn) - top_base)*window)
     let top_left   = v(inn)[late_index] - top_base
 
-    echo "code $code, input $input: pre_p $&pre_p V pre_n $&pre_n V switch node $&switch V junction $&current A $&charge C top peak $&top_move V residual $&top_left V"
+    echo "code $code, input $input: pre_p $&pre_p V pre_n $&pre_n V pair vds $&pair V latch gate $&oxide V switch node $&switch V junction $&current A $&charge C top peak $&top_move V residual $&top_left V"
 
     let pre_p_peak   = max(pre_p_peak, pre_p)
     let pre_n_peak   = max(pre_n_peak, pre_n)
@@ -142,6 +150,8 @@ foreach code 0 15 -15
     let current_peak = max(current_peak, current)
     let charge_peak  = max(charge_peak, charge)
     let top_peak     = max(top_peak, top_move)
+    let pair_peak    = max(pair_peak, pair)
+    let oxide_peak   = max(oxide_peak, oxide)
     if abs(top_left) > abs(top_residual)
       let top_residual = top_left
     end
@@ -161,6 +171,8 @@ let top_residual_mv  = 1000*top_residual
 let top_residual_lsb = top_residual/lsb_top
 echo "pre_p_above_vdd_mv = $&pre_p_mv"
 echo "pre_n_above_vdd_mv = $&pre_n_mv"
+echo "pair_vds_peak_v = $&pair_peak"
+echo "latch_gate_peak_v = $&oxide_peak"
 echo "switch_node_above_vdd_mv = $&switch_mv"
 echo "junction_forward_pa = $&junction_pa"
 echo "junction_charge_fc = $&junction_fc"

@@ -69,8 +69,8 @@ foreach code 0 8 12 14 -8 -12 -14
   op
 
   foreach side p n
-    * one segment of the load, below every trim group
-    let unit = v(xcmp.load_{$side}_1) - v(xcmp.load_{$side}_2)
+    * one segment of the load: the fixed run below the trim groups is 100 segments long
+    let unit = (v(xcmp.group0_{$side}) - v(xcmp.pre_{$side}))/100
     * switch k spans the node above group k and the node below it
     let across3 = v(vdd) - v(xcmp.group3_{$side})
     let across2 = v(xcmp.group3_{$side}) - v(xcmp.group2_{$side})

@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# kit.py    kit devices, layers and drawing helpers for the layout scripts
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "gds"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELL_LIBRARY = Path(PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+
+LI, MET1, MET2, MET3, MET4 = (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)
+METALS = [LI, MET1, MET2, MET3, MET4]
+# via below each metal level, with its cut size
+VIAS = [None, ((67, 44), 0.17), ((68, 44), 0.15), ((69, 44), 0.2), ((70, 44), 0.2)]
+PADS = [0.29, 0.4, 0.4, 0.5, 0.5]
+
+
+# ---------------------------------------------------------------------------
+# Devices from the kit's generator
+# ---------------------------------------------------------------------------
+def generate(devices, folder):
+    """Run Magic's generator once for each {name: (device, parameters)} into folder."""
+    # Magic would reload a .mag left from an earlier run and fail on it
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.mag"):
+        old.unlink()
+    lines = []
+    for name, (device, parameters) in devices.items():
+        lines += [f"load {name} -silent", "box 0 0 0 0",
+                  f"magic::gencell sky130::sky130_fd_pr__{device} {name} {parameters}",
+                  f"save {name}", f"gds write {name}.gds"]
+    script = folder / "make_devices.tcl"
+    script.write_text("\n".join(lines + ["quit -noprompt", ""]))
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                    f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc", script.name],
+                   cwd=folder, check=True, stdout=subprocess.DEVNULL)
+
+
+def load(library, folder, names):
+    """The generated device cells, each centred inside a wrapper named after its file."""
+    cells = {}
+    for name in names:
+        source = gdstk.read_gds(str(folder / f"{name}.gds"))
+        inner = [cell for cell in source.cells if cell.name != name][0]
+        for cell in source.cells:
+            if cell.name != name:
+                library.add(cell)
+        cells[name] = inner
+    return cells
+
+
+def standard_cells(library, names):
+    """Kit cells of sky130_fd_sc_hd, copied with their subcells."""
+    source = gdstk.read_gds(str(CELL_LIBRARY))
+    found = {cell.name: cell for cell in source.cells}
+    cells = {}
+    for name in names:
+        cell = found[name]
+        for dependency in [cell] + list(cell.dependencies(True)):
+            if dependency.name not in {each.name for each in library.cells}:
+                library.add(dependency)
+        cells[name] = cell
+    return cells
+
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def hwire(self, level, x0, x1, y, width):
+        self.rect(METALS[level], x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, level, x, y0, y1, width):
+        self.rect(METALS[level], x - width / 2, y0, x + width / 2, y1)
+
+    def stack(self, x, y, low, high):
+        """Pads on every level from low to high with the vias between them."""
+        for level in range(low, high + 1):
+            half = PADS[level] / 2
+            self.rect(METALS[level], x - half, y - half, x + half, y + half)
+        for level in range(low + 1, high + 1):
+            layer, size = VIAS[level]
+            self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, cell, x, y, rotation=0.0, x_reflection=False):
+        self.cell.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=x_reflection))
+
+    def label(self, level, text, x, y):
+        self.cell.add(gdstk.Label(text, (x, y), layer=METALS[level][0], texttype=5))
+
+
+# ---------------------------------------------------------------------------
+# Picture
+# ---------------------------------------------------------------------------
+PICTURE_LAYERS = [((64, 20), "#d8d0a0", "n-well"), ((65, 20), "#6fbf6f", "diffusion"),
+                  ((66, 20), "#d04040", "poly"), ((67, 20), "#a0a0a0", "li"),
+                  ((68, 20), "#4060d0", "met1"), ((69, 20), "#d080d0", "met2"),
+                  ((70, 20), "#60c0c0", "met3"), ((89, 44), "#e0a040", "capm"),
+                  ((71, 20), "#806040", "met4")]
+
+
+def write_picture(library, name, path, size=(6.5, 7.5), label_layers=(68, 69, 70, 71)):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Polygon
+
+    flat = library[name].copy("picture").flatten()
+    figure, axes = plt.subplots(figsize=size, dpi=110)
+    for (layer, datatype), colour, _ in PICTURE_LAYERS:
+        for polygon in flat.get_polygons(layer=layer, datatype=datatype):
+            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
+                                   edgecolor="none", alpha=0.55))
+    for text in flat.labels:
+        if text.layer in label_layers:
+            axes.annotate(text.text, text.origin, fontsize=5, ha="center")
+    axes.autoscale_view()
+    axes.set_aspect("equal")
+    axes.set_title(f"{name} as drawn by layout/{name}.py", fontsize=9)
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.legend(handles=[Patch(color=c, alpha=0.55, label=n) for _, c, n in PICTURE_LAYERS],
+                loc="upper right", fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
