@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_DIR := build/signoff/ilitrip.sim.function/spec/function/tt
 
 .PHONY: setup cosim layout layout-png flow run test pytest logic signoff mismatch trip-levels crossings \
-        transfer trip-sigma strobe-kick record-plots trimmed-trip trim-mismatch trim-drift vin-kick tables clean
+        transfer trip-sigma strobe-kick offset-compare record-plots trimmed-trip trim-mismatch trim-drift vin-kick tables clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -107,6 +107,14 @@ trip-sigma: setup layout
 strobe-kick: setup layout
 	signoff sim runs/strobe_kick.toml strobe_kick --corner tt,ss_cold,ff_hot,ff_hot_lowvdd -j 2 \
 	    --schematic --out build/strobe_kick
+
+# comparator offset sigma over 200 fixed-seed samples at tt, extracted against
+# schematic
+offset-compare: layout
+	signoff sim signoff/comparator.toml cmp_offset --corner tt --samples 200 -j 6 --out build/offset/extracted
+	signoff sim signoff/comparator.toml cmp_offset --corner tt --samples 200 -j 6 --schematic \
+	    --out build/offset/schematic
+	$(PYTHON) python/offset_compare.py build/offset/extracted build/offset/schematic
 
 # rewrites the committed model plots in doc/ from the two records above
 record-plots: setup

@@ -134,3 +134,41 @@ def write_picture(library, name, path, size=(6.5, 7.5), label_layers=(68, 69, 70
                 loc="upper right", fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
+
+
+def write_windows(library, name, path, windows, size=(10, 7.5)):
+    """One panel per (title, x0, y0, x1, y1) window. The first is an overview without
+    labels, the others carry the top cell's own labels."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Polygon
+
+    flat = library[name].copy("picture").flatten()
+    ratios = [(x1 - x0) / (y1 - y0) for _, x0, y0, x1, y1 in windows]
+    figure, panels = plt.subplots(1, len(windows), figsize=size, dpi=110, squeeze=False,
+                                  gridspec_kw={"width_ratios": ratios})
+    panels = panels[0]
+    for axes, (title, x0, y0, x1, y1) in zip(panels, windows):
+        for (layer, datatype), colour, _ in PICTURE_LAYERS:
+            for polygon in flat.get_polygons(layer=layer, datatype=datatype):
+                (a, b), (c, d) = polygon.bounding_box()
+                if c > x0 and a < x1 and d > y0 and b < y1:
+                    axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
+                                           edgecolor="none", alpha=0.55))
+        if axes is not panels[0]:
+            for text in library[name].labels:
+                if x0 < text.origin[0] < x1 and y0 < text.origin[1] < y1:
+                    axes.annotate(text.text, text.origin, fontsize=5, ha="center")
+        axes.set_xlim(x0, x1)
+        axes.set_ylim(y0, y1)
+        axes.set_aspect("equal")
+        axes.set_title(title, fontsize=8)
+        axes.set_xlabel("x (um)")
+        axes.tick_params(labelsize=6)
+    panels[0].set_ylabel("y (um)")
+    figure.suptitle(f"{name} as drawn by layout/{name}.py", fontsize=9)
+    figure.legend(handles=[Patch(color=c, alpha=0.55, label=n) for _, c, n in PICTURE_LAYERS],
+                  loc="lower center", fontsize=6, ncol=len(PICTURE_LAYERS))
+    figure.tight_layout(rect=(0, 0.04, 1, 0.97))
+    figure.savefig(path)
