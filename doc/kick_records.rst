@@ -6,8 +6,10 @@ Two records outside CI measure the kicks that the design review of the
 signed-off revision saw in a three-conversion whole-circuit run: the kick on
 the mux output ``vin`` when sampling ends, and the kick of the latch's reset
 edge on the preamplifier's pre nodes. Both were run with the offset trim in
-place: the whole circuit with the extracted array and every other block a
-schematic, and the comparator bench on schematics.
+place. The mux record ran the whole circuit with the extracted array and
+every other block a schematic, before the comparator was drawn and its pre
+nodes got their capacitors. The strobe record below is of the present
+comparator, on schematics.
 
 1. Mux output kick
 ==================
@@ -117,68 +119,80 @@ the ``vdd`` end of each load in the whole circuit: the pre nodes rose up to
 ==============
 
 Run: ``make strobe-kick`` (``signoff sim runs/strobe_kick.toml strobe_kick
---corner tt,ss_cold,ff_hot,ff_hot_lowvdd``), the comparator with its bias and
-the trim decode at codes 0, +15 and -15, with ``inp`` at ``vcm`` and ``inn`` on
-a 1.1 pF node that floats from 4.5 us on, as the top node does in a
-conversion. The input differences are 0, 10 mV each way, and 300 mV each way,
-which drives all of the tail current into one load as the first bits of a
-conversion do. The second strobe (5 to 7 us) is read: the pre nodes and the
-trim switch nodes above ``vdd``, the largest forward current of any trim pfet
-junction and its charge over the strobe period, the peak excursion of the
-floating node, and what it keeps at 8.9 us, just before the next strobe.
+--corner tt,ss_cold,ff_hot,ff_hot_lowvdd --schematic``), the comparator with
+its bias and the trim decode at codes 0, +15 and -15, with ``inp`` at ``vcm``
+and ``inn`` on a 1.1 pF node that floats from 4.5 us on, as the top node does
+in a conversion. The record runs on the schematics, because it probes device
+nodes that the extracted comparator does not keep. The input differences are
+0, 10 mV each way, and 300 mV each way, which drives all of the tail current
+into one load as the first bits of a conversion do. The second strobe (5 to
+7 us) is read: the pre nodes and the trim switch nodes above ``vdd``, the
+input pair's drain to source, the latch input gates to their drains and
+sources, the largest forward current of any trim pfet junction, the peak
+excursion of the floating node, and what it keeps at 8.9 us, just before the
+next strobe. Each pre node carries its 140 fF MIM capacitor.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 16 14 14
+   :widths: 14 12 12 12 12 12 12 14
 
    * - Corner
      - Pre node above vdd (mV)
+     - Input pair drain to source, peak (V)
+     - Latch input gate to channel, peak (V)
      - Trim switch node above vdd (mV)
-     - Trim junction, largest forward current
+     - Trim junction, largest forward current (A)
      - Top node peak (mV)
      - Top node left before the next strobe (mV)
-   * - tt
-     - 1009
-     - 48.7
-     - 1.6e-24 A
-     - 5.16
-     - 0.035
-   * - ss_cold
-     - 832
-     - 34.0
-     - 9.0e-17 A
-     - 4.12
-     - 0.042
-   * - ff_hot
-     - 1178
-     - 67.4
-     - none forward
-     - 6.22
-     - 0.040
+   * - tt, 1.8 V
+     - 164
+     - 1.62
+     - 1.80
+     - 15.6
+     - 1.7e-15
+     - 2.10
+     - 0.045
+   * - ss_cold, 1.62 V
+     - 114
+     - 1.43
+     - 1.62
+     - 10.6
+     - 1.8e-15
+     - 1.17
+     - 0.057
+   * - ff_hot, 1.98 V
+     - 227
+     - 1.84
+     - 1.98
+     - 22.1
+     - 3.6e-14
+     - 2.93
+     - 0.045
    * - ff, 85 C, 1.62 V
-     - 930
-     - 50.9
-     - none forward
-     - 4.89
-     - 0.032
+     - 168
+     - 1.41
+     - 1.62
+     - 16.7
+     - 2.9e-14
+     - 2.60
+     - 0.036
 
-The kick is large only when the preamplifier is driven to one side: the pre
-node that carries no current is held by its 3 MOhm load alone, and the latch's
-reset edge lifts it through the latch input devices' capacitance. With 10 mV
-at the input it stays under 0.18 V. The segmented loads spread the poly's
-capacitance along the chain, so the pre nodes are lighter than with one long
-resistor, whose review run saw about 0.4 V (see the failure note on the
-segmented loads).
+The kick is largest when the preamplifier is driven to one side: the pre node
+that carries no current is held by its load alone, and the latch's reset edge
+lifts it through the latch input devices' capacitance. Without the pre-node
+capacitors the same record read 1.18 V at ff_hot, with 2.57 V across the
+input pair. With them the input pair never sees more than the supply across
+its drain and source, and no gate oxide of the latch sees more than the
+supply. The pre_kick row holds the pre nodes to 0.3 V above ``vdd`` at every
+corner in CI, on the extracted comparator.
 
 The trim switch nodes rise above ``vdd`` only when the kicked side's groups
-are inserted (code +15 or -15), since the kick then reaches them through the
-inserted segments; with a switch closed they stay within 0.4 mV of ``vdd``. At
-67 mV of forward bias a pfet junction passes nothing measurable: the largest
-forward current of the sixteen junctions is 9e-17 A, 3.6e-7 fC over a strobe
-period, at ss_cold. No trim switch junction conducts.
+are inserted (code +15 or -15). At 22 mV of forward bias a pfet junction
+passes at most 3.6e-14 A, 1.4e-4 fC over a strobe period, at ff_hot. No trim
+switch junction conducts.
 
 The floating top node follows ``pre_p`` through the gate-drain capacitance of
-the input device on ``inn``: it moves by up to 6.2 mV (1.8 LSB at the top
+the input device on ``inn``: it moves by up to 2.9 mV (0.83 LSB at the top
 node) within the reset edge, and returns as the pre node settles. One whole
-strobe cycle leaves at most 0.042 mV (0.012 LSB) on it before the next
+strobe cycle leaves at most 0.057 mV (0.016 LSB) on it before the next
 decision. The whole-circuit rows carry this at every bit, trim included.

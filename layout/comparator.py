@@ -411,6 +411,14 @@ def build():
     narrow_via(draw, CENTRE, clock.gate[1], high=3, flat=True)
     draw.hwire(3, reset_da.x - 0.25, reset_db.x + 0.25, strobe_y, 0.3)
     draw.vwire(3, CENTRE, strobe_y, clock.gate[1], 0.3)
+
+    # The latch nodes cross at two heights below the strobe, and the upper one
+    # took 0.08 fF more from it, a 0.37 mV offset. A second strobe line as far
+    # below the lower crossing keeps the two couplings alike.
+    mirror_y = 2 * cross_gap + 0.8 - strobe_y
+    draw.hwire(3, reset_da.x - 0.25, reset_db.x + 0.25, mirror_y, 0.3)
+    for x in (reset_da.x - 0.25, reset_db.x + 0.25):
+        draw.vwire(3, x, mirror_y, strobe_y, 0.3)
     draw.label(3, "strobe", CENTRE - 3.5, strobe_y)
 
     # ---------------------------------------------------------------- set-reset latch
