@@ -24,10 +24,7 @@ DRAWN := cap_dac comparator bias
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/cap_dac.gds: layout/cap_dac.py build/.setup
-	$(PYTHON) layout/cap_dac.py
-
-build/gds/comparator.gds build/gds/bias.gds: build/gds/%.gds: layout/%.py layout/kit.py build/.setup
+$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.py layout/kit.py build/.setup
 	$(PYTHON) layout/$*.py
 
 # rewrites the committed doc/*_layout.png

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # bias.py    placement and wiring of the comparator bias
 # ---------------------------------------------------------------------------
-import argparse
 
 import gdstk
 
@@ -132,13 +131,8 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--png", action="store_true", help="also write doc/bias_layout.png")
-    arguments = parser.parse_args()
-    kit.generate(device_list(), DEVICES)
-    library = build()
-    if arguments.png:
-        kit.write_picture(library, "bias", kit.ROOT / "doc" / "bias_layout.png", size=(3.5, 7.5))
+    kit.run("bias", device_list(), DEVICES, build,
+            [("devices and the column ends", None, None, None, 4.0)], size=(7, 6))
 
 
 if __name__ == "__main__":

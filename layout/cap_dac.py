@@ -6,23 +6,14 @@
 # Every device comes from Magic's own generator, and this script only places
 # the instances and draws wires, vias and labels.
 
-import argparse
 import math
-import os
-import subprocess
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "gds"
-DEVICES = BUILD / "devices"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+import kit
+from kit import MET1, MET2, MET3, MET4
 
-MET1, MET2, MET3, MET4 = (68, 20), (69, 20), (70, 20), (71, 20)
-METALS = [None, MET1, MET2, MET3, MET4]
-VIAS = [None, ((68, 44), 0.15), ((69, 44), 0.2), ((70, 44), 0.2)]
-PADS = [None, 0.4, 0.4, 0.5, 0.5]
+DEVICES = kit.BUILD / "devices"
 
 # ---------------------------------------------------------------------------
 # Floorplan
@@ -74,66 +65,6 @@ def device_list():
     for width in sorted(set(REFERENCE_WIDTHS.values())):
         devices[f"pfet_w{width}"] = ("pfet_01v8", f"w {width} l 0.15 nf 1 viagt 100")
     return devices
-
-
-def generate_devices():
-    # Magic would reload a .mag left from an earlier run and fail on it
-    DEVICES.mkdir(parents=True, exist_ok=True)
-    for old in DEVICES.glob("*.mag"):
-        old.unlink()
-    lines = []
-    for name, (device, parameters) in device_list().items():
-        lines += [f"load {name} -silent", "box 0 0 0 0",
-                  f"magic::gencell sky130::sky130_fd_pr__{device} {name} {parameters}",
-                  f"save {name}", f"gds write {name}.gds"]
-    script = DEVICES / "make_devices.tcl"
-    script.write_text("\n".join(lines + ["quit -noprompt", ""]))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                    f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc", script.name],
-                   cwd=DEVICES, check=True, stdout=subprocess.DEVNULL)
-
-
-def load_devices(library):
-    cells = {}
-    for name in device_list():
-        source = gdstk.read_gds(str(DEVICES / f"{name}.gds"))
-        # the generated device sits centred inside a wrapper named after the file
-        inner = [cell for cell in source.cells if cell.name != name][0]
-        for cell in source.cells:
-            if cell.name != name:
-                library.add(cell)
-        cells[name] = inner
-    return cells
-
-
-# ---------------------------------------------------------------------------
-# Drawing helpers
-# ---------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def hwire(self, level, x0, x1, y, width):
-        self.rect(METALS[level], x0, y - width / 2, x1, y + width / 2)
-
-    def vwire(self, level, x, y0, y1, width):
-        self.rect(METALS[level], x - width / 2, y0, x + width / 2, y1)
-
-    def stack(self, x, y, low, high):
-        for level in range(low, high + 1):
-            half = PADS[level] / 2
-            self.rect(METALS[level], x - half, y - half, x + half, y + half)
-        for level in range(low, high):
-            layer, size = VIAS[level]
-            self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, level, text, x, y):
-        layer = METALS[level][0]
-        self.cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=5))
 
 
 def unit_centre(column, row):
@@ -381,9 +312,9 @@ def draw_bank(draw, devices, bank_x, bank_y):
 # ---------------------------------------------------------------------------
 def build():
     library = gdstk.Library("cap_dac")
-    devices = load_devices(library)
+    devices = kit.load(library, DEVICES, device_list())
     cell = library.new_cell("cap_dac")
-    draw = Drawing(cell)
+    draw = kit.Drawing(cell)
     plan = floorplan()
     strap_x, bridge_row, lsb_strap, hole_y = draw_array(draw, devices["unit"], plan)
 
@@ -480,53 +411,13 @@ def build():
     draw.vwire(2, left, vdd_y - 0.15, rows["input_p"], 0.4)
     draw.hwire(2, left - 0.2, body_x + 0.2, vdd_y, 0.3)
 
-    library.write_gds(str(BUILD / "cap_dac.gds"))
+    kit.BUILD.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(kit.BUILD / "cap_dac.gds"))
     return library
 
 
-# ---------------------------------------------------------------------------
-# Picture
-# ---------------------------------------------------------------------------
-PICTURE_LAYERS = [((64, 20), "#d8d0a0", "n-well"), ((65, 20), "#6fbf6f", "diffusion"),
-                  ((66, 20), "#d04040", "poly"), ((68, 20), "#4060d0", "met1"),
-                  ((69, 20), "#d080d0", "met2"), ((70, 20), "#60c0c0", "met3"),
-                  ((89, 44), "#e0a040", "capm"), ((71, 20), "#806040", "met4")]
-
-
-def write_picture(library, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.patches import Patch, Polygon
-
-    flat = library["cap_dac"].copy("picture").flatten()
-    figure, axes = plt.subplots(figsize=(6.5, 7.5), dpi=110)
-    for (layer, datatype), colour, _ in PICTURE_LAYERS:
-        for polygon in flat.get_polygons(layer=layer, datatype=datatype):
-            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
-                                   edgecolor="none", alpha=0.55))
-    for text in flat.labels:
-        if text.layer in (70, 71):
-            axes.annotate(text.text, text.origin, fontsize=6, ha="center")
-    axes.autoscale_view()
-    axes.set_aspect("equal")
-    axes.set_title("cap_dac as drawn by layout/cap_dac.py", fontsize=9)
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.legend(handles=[Patch(color=c, alpha=0.55, label=n) for _, c, n in PICTURE_LAYERS],
-                loc="upper right", fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--png", action="store_true", help="also write doc/cap_dac_layout.png")
-    arguments = parser.parse_args()
-    generate_devices()
-    library = build()
-    if arguments.png:
-        write_picture(library, ROOT / "doc" / "cap_dac_layout.png")
+    kit.run("cap_dac", device_list(), DEVICES, build)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # comparator.py    placement and wiring of the comparator
 # ---------------------------------------------------------------------------
-import argparse
 import math
 
 import gdstk
@@ -468,17 +467,9 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--png", action="store_true", help="also write doc/comparator_layout.png")
-    arguments = parser.parse_args()
-    kit.generate(DEVICE_LIST, DEVICES)
-    library = build()
-    if arguments.png:
-        box = library["comparator"].bounding_box()
-        kit.write_windows(library, "comparator", kit.ROOT / "doc" / "comparator_layout.png",
-                          [("whole block", box[0][0], box[0][1], box[1][0], box[1][1]),
-                           ("trim pfets, preamplifier and latches", box[0][0], 302, box[1][0], box[1][1]),
-                           ("StrongARM and set-reset latch", CENTRE - 7, 338, CENTRE + 7, box[1][1])])
+    kit.run("comparator", DEVICE_LIST, DEVICES, build,
+            [("trim pfets, preamplifier and latches", None, 302, None, None),
+             ("StrongARM and set-reset latch", CENTRE - 7, 338, CENTRE + 7, None)], size=(10, 7.5))
 
 
 if __name__ == "__main__":

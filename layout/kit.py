@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # kit.py    kit devices, layers and drawing helpers for the layout scripts
 # ---------------------------------------------------------------------------
+import argparse
 import os
 import subprocess
 from pathlib import Path
@@ -110,32 +111,6 @@ PICTURE_LAYERS = [((64, 20), "#d8d0a0", "n-well"), ((65, 20), "#6fbf6f", "diffus
                   ((71, 20), "#806040", "met4")]
 
 
-def write_picture(library, name, path, size=(6.5, 7.5), label_layers=(68, 69, 70, 71)):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.patches import Patch, Polygon
-
-    flat = library[name].copy("picture").flatten()
-    figure, axes = plt.subplots(figsize=size, dpi=110)
-    for (layer, datatype), colour, _ in PICTURE_LAYERS:
-        for polygon in flat.get_polygons(layer=layer, datatype=datatype):
-            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
-                                   edgecolor="none", alpha=0.55))
-    for text in flat.labels:
-        if text.layer in label_layers:
-            axes.annotate(text.text, text.origin, fontsize=5, ha="center")
-    axes.autoscale_view()
-    axes.set_aspect("equal")
-    axes.set_title(f"{name} as drawn by layout/{name}.py", fontsize=9)
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.legend(handles=[Patch(color=c, alpha=0.55, label=n) for _, c, n in PICTURE_LAYERS],
-                loc="upper right", fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def write_windows(library, name, path, windows, size=(10, 7.5)):
     """One panel per (title, x0, y0, x1, y1) window. The first is an overview without
     labels, the others carry the top cell's own labels."""
@@ -172,3 +147,20 @@ def write_windows(library, name, path, windows, size=(10, 7.5)):
                   loc="lower center", fontsize=6, ncol=len(PICTURE_LAYERS))
     figure.tight_layout(rect=(0, 0.04, 1, 0.97))
     figure.savefig(path)
+
+
+def run(name, devices, folder, build, panels=(), size=(6.5, 7.5)):
+    """A layout script's command: generate its devices, build the cell, and with
+    --png draw the whole block and each (title, x0, y0, x1, y1) panel, where None
+    stands for the block's own edge."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--png", action="store_true", help=f"also write doc/{name}_layout.png")
+    arguments = parser.parse_args()
+    generate(devices, folder)
+    library = build()
+    if arguments.png:
+        edges = [value for corner in library[name].bounding_box() for value in corner]
+        windows = [("whole block", *edges)]
+        windows += [(title, *(edge if value is None else value for value, edge in zip(box, edges)))
+                    for title, *box in panels]
+        write_windows(library, name, ROOT / "doc" / f"{name}_layout.png", windows, size)

@@ -33,9 +33,9 @@ The signal path and the controller are shown below.
 | input_mux | `spice/input_mux.spice` | two transmission gates and a select inverter |
 | cap_dac | `spice/cap_dac.spice`, `layout/cap_dac.py` | 40 MIM units of 34 fF, bridge-split 16 8 4 2 1 + dummy / bridge 1 / 4 2 1, top-plate reset switches, bottom-plate switch transistors; drawn, and extracted in every bench |
 | plate_driver | `spice/plate_driver.spice` | break-before-make gates of one bottom plate, with variants for the LSB side and the dummy, and the late fall that the bit drivers share |
-| comparator | `spice/comparator.spice` | nMOS preamplifier loaded by 100 equal res_high_po_0p35 segments a side, with trim groups of 8, 4, 2 and 1 segments shorted by pfets; StrongARM latch, set-reset latch |
+| comparator | `spice/comparator.spice`, `layout/comparator.py` | nMOS input quad loaded by ten 299.7 um res_high_po_0p35 units a side (100 segments of 29.1 um) and trim groups of 8, 4, 2 and 1 segments shorted by pfets, in one interdigitated array with a vss dummy at each end; a 140 fF MIM capacitor on each pre node; StrongARM latch, set-reset latch of kit cells; drawn, and extracted in every bench |
 | trim_decode | `spice/trim_decode.spice` | sky130_fd_sc_hd gates that decode the registered sign and magnitude into the eight trim switch gates |
-| bias | `spice/bias.spice` | res_high_po reference into a diode nfet, mirrored to the preamplifier tail, gated by `cmp_en` |
+| bias | `spice/bias.spice`, `layout/bias.py` | 21 res_high_po_0p35 units of 290.6 um into a diode nfet, mirrored to the preamplifier tail, gated by `cmp_en`; drawn, and extracted in every bench |
 | front end | `spice/afe.spice` | the blocks above with their sky130_fd_sc_hd interface cells and wire loads |
 | controller | `rtl/ilitrip_ctrl.sv` | twelve-cycle conversion, reset monitor, test mode, the straps and the trim registered at each EOC; routed on sky130hd by `flow/` |
 | model | `model/ilitrip_afe.sv`, `model/ilitrip_model.sv` | real-number front end (divider, mux, one weight per bit, comparator offset, noise and trim step per code, `vref` droop) around the controller RTL |
@@ -229,7 +229,7 @@ make test    # pytest, the controller testbench, and signoff run on each configu
 
 `make run` takes about ten minutes on one core. `make test` is what CI runs
 (`.ci/run`), and it prints the open items of `signoff/pending` at the end.
-Both build the drawn array into `build/gds/cap_dac.gds` first (`make layout`).
+Both build the drawn blocks into `build/gds/` first (`make layout`).
 
 The records outside CI have targets of their own, listed below. The model's
 records take their block parameters from the `model_records` bench of
@@ -242,7 +242,8 @@ out.
 | `make trip-levels` | POR and BOR trip voltages at the three locked corners, by a binary search of held cell levels on the whole circuit, about 8 minutes a corner on one thread each | `doc/trip_levels.rst` |
 | `make crossings` | each block's shortest bench at three crossing corners of `runs/crossings.toml` | `doc/crossings.rst` |
 | `make mismatch` | divider ratio over 30 fixed seeds, and dc_levels at ss_cold with a 40 % high clock phase | `doc/mismatch.rst` |
-| `make layout-png` | the picture of the drawn array, `doc/cap_dac_layout.png` | |
+| `make layout-png` | the pictures of the drawn blocks, `doc/cap_dac_layout.png`, `doc/comparator_layout.png` and `doc/bias_layout.png` | |
+| `make offset-compare` | the comparator's offset sigma over 200 fixed-seed samples at tt, extracted and schematic (`signoff/comparator.toml`), about 15 minutes on 6 cores | `doc/datasheet.rst`, section 10 |
 | `make tables` | the sizing tables in `python/tables/` | |
 | `make flow` | the controller through the stock OpenROAD flow and its gate-level power, about 2 minutes on 2 cores; `make test` runs it first | |
 | `make transfer` | the model's transfer curve at each corner, with INL and DNL | `doc/datasheet.rst` |
@@ -252,7 +253,7 @@ out.
 | `make trim-mismatch` | the tester's search and the trip-level search before and after trim on 10 fixed-seed mismatch samples at tt, five at a time, about 80 minutes | `doc/datasheet.rst`, section 6 |
 | `make trim-drift` | the code found at tt and 27 C, then the trip-level search with that code at -20 and 85 C (`runs/trim_drift.toml`) | `doc/datasheet.rst`, section 6 |
 | `make vin-kick` | the mux output and the off switch's charge with the cell at 0 and 1.5 V and the potentiometer at either rail, at ss_cold and ff_hot | `doc/kick_records.rst` |
-| `make strobe-kick` | the latch's reset kick on the pre nodes, the trim switches and a floating top node, at four corners | `doc/kick_records.rst` |
+| `make strobe-kick` | the latch's reset kick on the pre nodes, the input pair, the latch gates, the trim switches and a floating top node, at four corners, on the schematics | `doc/kick_records.rst` |
 | `make -C rtl smoke` | the controller alone in ngspice | |
 
 The whole-circuit fault run of the divider slip against trip_3lsb
@@ -262,7 +263,7 @@ The whole-circuit fault run of the divider slip against trip_3lsb
 ## 4. Tools
 
 The project needs these tools on the path: `signoff` (the project's sign-off
-command, which runs Magic, netgen and KLayout on the drawn array), ngspice 45
+command, which runs Magic, netgen and KLayout on the drawn blocks), ngspice 45
 with XSPICE and `vlnggen`, Magic (the kit's device generator), Verilator,
 Icarus Verilog, OpenROAD with OpenSTA and Yosys, OpenROAD-flow-scripts under
 `$FLOW_HOME`, Python 3 with NumPy, gdstk, matplotlib and pytest, and the
@@ -278,7 +279,7 @@ The folders are laid out as below.
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, and `afe.spice` above them |
-| `layout/` | the drawing script of the cap_dac array |
+| `layout/` | the drawing scripts of the array, the comparator and the bias, and `kit.py`, which runs the kit's device generator and holds the layer table and drawing helpers they share |
 | `runs/` | configurations of the runs outside CI (trip levels, crossing corners, mismatch, a whole-circuit fault run, trim mismatch and drift, the vin and strobe kicks) |
 | `rtl/` | controller, co-simulation wrapper, directed testbench, the testbench around the model, the reset test and their Makefile |
 | `model/` | real-number model of the front end, the whole IP around the controller RTL, and its record testbench |
@@ -286,7 +287,7 @@ The folders are laid out as below.
 | `benches/` | ngspice decks named after their benches, board sources, the array with its drivers (`array.inc`) and the whole-IP netlist |
 | `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, the tester's trim search and its whole-circuit bench, sizing tables and plots |
 | `tests/` | pytest cases of the measurements, and the planted faults in `tests/faults/` |
-| `signoff/` | `ilitrip.toml` (whole IP), `cap_dac.toml` (drawn array), the copied locked limits and `pending` |
+| `signoff/` | `ilitrip.toml` (whole IP), `cap_dac.toml` (drawn array), `comparator.toml` (drawn comparator and bias), the copied locked limits and `pending` |
 | `doc/` | design review table, design failure notes and plots |
 
 ## 6. Known weak points
