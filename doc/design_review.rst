@@ -14,8 +14,10 @@ M1 to M5 came from building and running the model, the logic testbenches and
 the controller's flow. Findings W6 to W10 came from a reading of the
 signed-off revision's netlists and a three-conversion whole-circuit run in test
 mode with the cell at 908.2 mV at ss_cold and ff_hot. Findings R21 to R27
-came from a reading of the offset-trim plan. Each finding is kept below with its failing case,
-severity, fix, and the test or run that covers it.
+came from a reading of the offset-trim plan, and R28 to R35 from a reading of
+the trimmed revision and of the plan for the drawn comparator and bias. Each
+finding is kept below with its failing case, severity, fix, and the test or
+run that covers it.
 
 1. Findings
 ===========
@@ -412,8 +414,9 @@ The table lists every finding with the test or run that covers it.
      - LVS of the drawn comparator, bias and divider would fail while their
        schematics name the generic poly resistor.
      - The schematics name the fixed-width devices (W10).
-     - Figures unchanged after the renaming (W10). LVS of each drawn block is
-       open until those blocks are drawn.
+     - Figures unchanged after the renaming (W10). LVS of the comparator and
+       the bias matched in CI (``signoff run signoff/comparator.toml``); the
+       divider's is open until it is drawn.
    * - R25
      - minor
      - Comparator noise is about a third of a step, so a single-code probe
@@ -429,8 +432,8 @@ The table lists every finding with the test or run that covers it.
      - A trim fault aimed at a deck that probes inner nets would be voided
        once the comparator is drawn.
      - trim_step reads only the comparator's ports.
-     - ``fault.trim_sign`` caught by trim_step_min in CI on the schematic.
-       Its drawn case is open until the comparator is drawn.
+     - ``fault.trim_sign`` caught by trim_step_min in CI, with the comparator
+       extracted from its layout (@TRIMSIGN@).
    * - R27
      - minor
      - The wire loads on ``tap`` and ``vin`` would vanish with the divider's
@@ -439,5 +442,90 @@ The table lists every finding with the test or run that covers it.
      - A saturated search is flagged (trimmed_trip_range row) and the die
        rejected; the droop is stated in the datasheet's trim section. The
        wires move to ``afe.spice`` when the divider and mux are drawn.
-     - trimmed_trip_range in CI; the datasheet's trim section. The wire
-       move is open until the drawn blocks.
+     - trimmed_trip_range in CI; the datasheet's trim section. The drawn
+       comparator and bias carry no wire loads of their own, and the wires
+       between blocks stand in ``afe.spice``. The divider and mux keep
+       theirs until they are drawn.
+   * - R28
+     - serious
+     - The segmented loads left the pre nodes with little more than the
+       latch's input gates, and the latch's reset edge lifted one 1.16 V
+       above ``vdd`` at ff_hot with the preamplifier driven to one side,
+       2.57 V across the input pair.
+     - A capacitor on each pre node, and a short bench of the pre nodes'
+       peak above ``vdd`` with a row of 0.3 V.
+     - pre_kick row in CI on the extracted comparator at every corner
+       (@KICK@). ``make strobe-kick`` on the schematics: input pair drain
+       to source at most 1.84 V and latch gates at most 1.98 V at ff_hot,
+       within the 1.98 V supply.
+   * - R29
+     - serious
+     - An ideal 100 fF held the kick only to 0.28 V, and a MIM unit loses
+       about 10 % at the low capacitance corner; an nfet gate would see
+       2.3 V across its oxide.
+     - cap_mim_m3_1 of 8.85 x 8.85 um on each pre node (140 fF at the low
+       capacitance corner), top plate on the pre node, bottom plate on
+       ``vss``, drawn beside the pair alike on both sides.
+     - pre_kick at ff_hot on the extracted comparator (@KICKFF@).
+   * - R30
+     - serious
+     - model_sndr and model_vs_transistor shared block runs through a store
+       in ``build/``, so one bench's figure rested on another's run.
+     - The store, its lock and its test are gone, and each model bench
+       makes its own block runs (about 45 s a corner). The figure names do
+       not change.
+     - ``fault.msb_swap`` caught by model_sndr alone in CI (@MSB@); CI time
+       printed by ``.ci/run`` (@CITIME@).
+   * - R31
+     - minor
+     - Extracted and schematic offset sigmas from 30 samples each differ by
+       sampling alone in over half of all runs.
+     - ``make offset-compare``: 200 fixed-seed samples of each view at tt,
+       goal 15 %.
+     - ``make offset-compare``: extracted 0.746 mV, schematic 0.832 mV, a
+       difference of -10.4 %, met.
+   * - R32
+     - minor
+     - netgen merges series resistors and compares their length within 1 %,
+       so a chain of 100 equal segments with one too many would match.
+       The review counted 85 segments between taps from the load's comment;
+       the netlist held 100 (failure note on the long load units).
+     - The fixed run between the taps ``group0`` and ``pre`` is ten units
+       of 299.7 um, so one unit too many is 10 %. The dummy units have both
+       ends on ``vss`` in the schematic and the layout, at the array's ends,
+       next to units that end no chain. A 29.1 um segment joined into the
+       fixed run would still be 0.97 %, under netgen's tolerance; the
+       layout draws no such segment near that run.
+     - ``fault.comparator_load_unit`` (one dummy joined at the ``pre_p`` end
+       of its load, in the layout alone) caught by LVS in CI: 2997 um in
+       the schematic against 3296.7 um in the layout.
+   * - R33
+     - minor
+     - A fault aimed at LVS that patches the layout and the schematic alike
+       still matches.
+     - LVS faults patch the layout script alone.
+     - ``fault.comparator_load_unit`` patches ``layout/comparator.py`` only,
+       and LVS refuses it in CI.
+   * - R34
+     - minor
+     - A kick bench that probes device terminals fails on the extracted
+       comparator, whose netlist keeps no device names.
+     - The pre_kick bench reads only ``pre_p``, ``pre_n`` and ``vdd``,
+       labelled in the layout with every other net a bench probes
+       (``group3_p`` to ``group0_n``, ``set``, ``reset``). Device voltages
+       are read in ``make strobe-kick``, on the schematics.
+     - pre_kick, trim_switch, cmp_offset and cmp_noise in CI on the
+       extracted comparator at every corner.
+   * - R35
+     - minor
+     - The 200 load segments made every whole-circuit run about 70 %
+       slower.
+     - Each load's fixed 100 segments are ten units of 299.7 um, each as
+       long as ten segments with their heads, alike on both sides; the trim
+       segments stay whole units.
+     - The function bench at tt over its first 0.8 ms took @INSTR@
+       instructions under callgrind, against @INSTROLD@ with the 200
+       segments; the extracted comparator and bias add none of note
+       (@INSTRX@). trim_step at tt on the schematic before the capacitors
+       were added: steps 0.333 to 0.392 mV and ranges 5.43 and 5.41 mV,
+       against 0.327 to 0.393 and 5.41 and 5.42 mV with the segments.
