@@ -16,9 +16,9 @@ controller runs the conversion, the threshold compare, the debounce and the
 test mode.
 
 Every figure below names the run that made it and its source: the schematic,
-the extracted layout of the capacitor array (cap_dac) with the other blocks
-as schematics, the routed controller, or the real-number model with block
-parameters. Unless stated, the three corners are those of the sign-off
+the extracted layouts of the capacitor array (cap_dac), the comparator and
+its bias with the other blocks as schematics, the routed controller, or the
+real-number model with block parameters. Unless stated, the three corners are those of the sign-off
 configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C)
 and ff_hot (ff, 1.98 V, 85 C, low R and C). Minimum and maximum are over these
 corners, and typical is tt.
@@ -353,11 +353,11 @@ the table.
      - V
      -
    * - Code error at eight DC levels, both channels, before trim
+     - 0.135
      - 0.136
      - 0.136
-     - 0.137
      - LSB
-     - extracted array, [1]
+     - extracted array, comparator and bias, [1]
    * - DNL, largest magnitude, cell channel
      - 0.13
      - 0.16
@@ -383,9 +383,9 @@ the table.
      - LSB
      - model, [4]
    * - SNDR, 120 Hz, 1.4 V p-p about 0.75 V at the cell pin
-     - 49.10
-     - 49.22
-     - 49.25
+     - 49.18
+     - 49.33
+     - 49.39
      - dB
      - model, [2]
    * - Model against transistors at the eight DC levels, code difference
@@ -393,7 +393,7 @@ the table.
      - 0
      - 0
      - LSB
-     - model and extracted array, [3]
+     - model and extracted blocks, [3]
    * - DAC step error at the bridge and MSB boundaries
      - 0.075
      - 0.087
@@ -414,46 +414,52 @@ the table.
      - extracted array, [1]
    * - Comparator offset, sigma of 30 fixed-seed samples at tt
      -
-     - 0.77
+     - 0.66
      -
      - mV
-     - schematic, [1]
+     - extracted comparator and bias, [1]
    * - Comparator noise, rms, estimate from ``.noise``
-     - 161
-     - 173
-     - 193
+     - 125
+     - 129
+     - 138
      - uV
-     - schematic, [1]
+     - extracted comparator and bias, [1]
    * - Preamplifier gain at the corner's supply
      - 13.2
      - 13.7
      - 13.8
      -
-     - schematic, [1]
+     - extracted comparator and bias, [1]
    * - Preamplifier gain at 1.62 V
      - 10.8
      - 12.0
      - 13.2
      -
-     - schematic, [1]
+     - extracted comparator and bias, [1]
    * - Trim step at the comparator input, smallest of codes -15 to +15
-     - 0.283
-     - 0.327
-     - 0.390
+     - 0.277
+     - 0.324
+     - 0.381
      - mV
-     - schematic, [1]
+     - extracted comparator and bias, [1]
    * - Trim step at the comparator input, largest of codes -15 to +15
-     - 0.333
-     - 0.393
-     - 0.466
+     - 0.326
+     - 0.385
+     - 0.457
      - mV
-     - schematic, [1]
+     - extracted comparator and bias, [1]
    * - Trim range from code 0 to +15 or -15, smaller way
-     - 4.60
-     - 5.41
-     - 6.40
+     - 4.48
+     - 5.28
+     - 6.27
      - mV
-     - schematic, [1]
+     - extracted comparator and bias, [1]
+   * - Pre nodes above ``vdd`` over a strobe cycle, input driven 300 mV
+     - 104
+     - 148
+     - 202
+     - mV
+     - extracted comparator and bias, [1]
    * - Divider and mux gain error, 700 to 1000 mV
      - 0.0005
      - 0.0006
@@ -471,26 +477,40 @@ the table.
      - 1.57
      -
      - uW
-     - extracted array and routed controller, [1]
+     - extracted blocks and routed controller, [1]
    * - Array area
      -
      - 6075
      -
      - um2
      - layout, [5]
+   * - Comparator area
+     -
+     - 21011
+     -
+     - um2
+     - layout, [1]
+   * - Bias area
+     -
+     - 5593
+     -
+     - um2
+     - layout, [1]
 
 The runs are the following.
 
-1. ``signoff run signoff/ilitrip.toml`` and ``signoff run
-   signoff/cap_dac.toml`` in ``.ci/run`` on a clean clone, both ending in
-   SIGNOFF PASS.
+1. ``signoff run`` on ``signoff/ilitrip.toml``, ``signoff/comparator.toml``
+   and ``signoff/cap_dac.toml`` in ``.ci/run`` on a clean clone, each ending
+   in SIGNOFF PASS. The array, the comparator and the bias are extracted from
+   their layouts in every bench.
 2. The model_sndr bench of the same run at each corner: block runs through
-   the extracted array and the schematics give the model its parameters,
+   the extracted blocks and the schematics give the model its parameters,
    then 4096 codes.
 3. The model_vs_transistor bench of the same run at each corner.
 4. ``make transfer``: the model at each corner's parameters on a stepped ramp
    of 32 levels per LSB, comparator noise off, so offset, gain and DNL are
-   read to 1/32 LSB.
+   read to 1/32 LSB. This record was made on the revision before the
+   comparator was drawn and is not yet repeated.
 5. ``signoff run signoff/cap_dac.toml``.
 6. ``make mismatch`` (the mismatch record).
 
@@ -498,7 +518,11 @@ The runs are the following.
 ================
 
 A trip lies where the converter steps into the threshold code, so the
-threshold rounding of section 3.2 is part of the trip error. The table gives
+threshold rounding of section 3.2 is part of the trip error. The records of
+this section and of sections 6.3 and 6.4 outside CI were made on the
+revision before the comparator was drawn, with the comparator a schematic of
+200 load segments and no pre-node capacitors, and are not yet repeated on
+the drawn comparator. The table gives
 the trips at POR 800 mV and BOR 910 mV from three sources: the whole circuit
 on transistors with the extracted array and no mismatch (``make
 trip-levels``, a binary search to 0.025 LSB), the model at each corner's block
@@ -583,9 +607,10 @@ the potentiometer's 4.5 uA through the 100 Ohm source of ``vref`` drops it by
 ==============
 
 The comparator's offset and the converter's systematic shift are trimmed
-together, once, at wafer sort. Each preamplifier load is a chain of 100 equal
-res_high_po segments (30 kOhm each, 1 % of the load), with four more groups of
-8, 4, 2 and 1 segments at its ``vdd`` end, each group shorted by a pfet. At
+together, once, at wafer sort. Each preamplifier load is a chain of ten
+res_high_po units, each as long as ten segments of 29.1 um (28 kOhm a
+segment at tt, 1 % of the load), with four groups of 8, 4, 2 and 1 segments
+at its ``vdd`` end, each group shorted by a pfet. At
 code 0 every group on both sides is shorted. The sign picks the side and the
 magnitude inserts its groups: a positive code inserts them in the load of the
 input device on the top node, which moves the comparator's trip and so every
@@ -603,8 +628,9 @@ deck, reading only the comparator's ports. The step is the fall of the trip
 from one code to the next, in mV at the comparator's input. A first step (0
 to +1) of the wrong sign stops the bench there, since the decode or the loads
 are then crossed. The switch resistance comes from the trim_switch bench, which sets
-the current of the weakest closed switch against that of one segment at
-codes 0, 8, 12 and 14 each way. Runs: [1].
+the voltage across the weakest closed switch against that of one segment (a
+hundredth of the fixed run) at codes 0, 8, 12 and 14 each way. Both benches
+run on the extracted comparator and bias. Runs: [1].
 
 .. list-table::
    :header-rows: 1
@@ -616,14 +642,14 @@ codes 0, 8, 12 and 14 each way. Runs: [1].
      - ff_hot
      - Row
    * - Smallest step (mV)
-     - 0.283
-     - 0.327
-     - 0.390
+     - 0.277
+     - 0.324
+     - 0.381
      - at least 0.2
    * - Largest step (mV)
-     - 0.333
-     - 0.393
-     - 0.466
+     - 0.326
+     - 0.385
+     - 0.457
      - at most 0.7
    * - Steps that do not lower the trip
      - 0
@@ -631,14 +657,14 @@ codes 0, 8, 12 and 14 each way. Runs: [1].
      - 0
      - 0
    * - Range from code 0 to +15 (mV)
-     - 4.60
-     - 5.41
-     - 6.40
+     - 4.49
+     - 5.28
+     - 6.29
      - at least 4
    * - Range from code 0 to -15 (mV)
-     - 4.60
-     - 5.42
-     - 6.41
+     - 4.48
+     - 5.28
+     - 6.27
      - at least 4
    * - Weakest closed switch at 1.62 V (segments)
      - 0.023
@@ -648,10 +674,13 @@ codes 0, 8, 12 and 14 each way. Runs: [1].
 
 The top node moves 3.30 to 3.33 mV for one LSB at the cell pin (the model's
 sampling gain of 0.939 to 0.948 of ``vref`` / 256, model_sndr runs of [1]), so
-one step is 0.085 to 0.141 LSB at the pin. The range of at least 4.6 mV each
-way (1.4 LSB) covers a 3-sigma offset of about 2.3 mV with room for the
-systematic shift. The step follows the input pair's
-weak inversion, so it grows with absolute temperature.
+one step is 0.083 to 0.138 LSB at the pin. The range of at least 4.48 mV each
+way (1.35 LSB) covers a 3-sigma offset of about 2.2 mV with room for the
+systematic shift. The step follows the input pair's weak inversion, so it
+grows with absolute temperature. The bench strobes every 4 us, and the
+pre-node capacitors leave part of the reset kick at the next strobe there,
+so the ranges read 2 to 3 % below those of the same loads without the
+capacitors; in a conversion the strobes are a clock cycle apart.
 
 6.2 Wafer-sort procedure
 ------------------------
@@ -681,10 +710,11 @@ to 0.07 LSB.
 ----------------
 
 The trimmed_trip bench runs the search of 6.2 on the whole circuit (extracted
-array, other blocks schematic), with one code per probe, since a transient
-has no noise. It then holds the cell 0.25 LSB below and above the transitions
-into the POR code 137 (802.73 mV) and the BOR code 155 (908.20 mV) with the
-code found. Run [1].
+array, comparator and bias, other blocks schematic), with one code per probe,
+since a transient has no noise. It then holds the cell 0.25 LSB below and
+above the transitions into the POR code 137 (802.73 mV) and the BOR code 155
+(908.20 mV) with the code found. Run [1]. On the earlier schematic
+comparator the codes found were +1, 0 and 0.
 
 .. list-table::
    :header-rows: 1
@@ -695,9 +725,9 @@ code found. Run [1].
      - tt
      - ff_hot
    * - Code found
+     - +2
+     - +2
      - +1
-     - 0
-     - 0
    * - Search ended at -15 or +15
      - no
      - no
@@ -971,13 +1001,56 @@ fast). The setup slack is large because the 15 kHz clock gives each phase
 10. Layout
 ==========
 
-The capacitor array and its bottom-plate and top-plate switches are drawn as
-one leaf of 6075 um2. The figures of this section come from run [5] on the
-extracted layout. The MSB-side units sit in a common-centroid grid inside
-a ring of ``vss``-tied dummies, and the LSB side and the bridge form one group
-at the centre. The extraction puts 3.27 fF from the lsb node to fixed nodes
-and 0.0003 fF to the top node beyond the units' own plate-edge coupling. The
-array passes DRC in Magic and KLayout and LVS in netgen, and its extraction
-replaces the schematic in every bench.
+The capacitor array, the comparator and its bias are drawn, each by a short
+gdstk script in ``layout/`` that places devices made by Magic's generator and
+draws only the wires, vias and labels between them. Each passes DRC in Magic
+and KLayout and LVS in netgen, and its extraction (capacitance only)
+replaces the schematic in every bench. The areas below are the ``area_um2``
+figures of run [5] and of ``signoff run signoff/comparator.toml`` in the same
+CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Block
+     - Area (um2)
+     - Drawn as
+   * - cap_dac
+     - 6075
+     - MSB-side units in a common-centroid grid inside a ring of
+       ``vss``-tied dummies, the LSB side and the bridge as one group at the
+       centre, switch rows above
+   * - comparator
+     - 21011
+     - one interdigitated array of 26 load columns, input quad, pre-node
+       capacitors beside the pair, StrongARM symmetric about its centre line,
+       set-reset latch of kit cells
+   * - bias
+     - 5593
+     - 21 reference columns in the loads' orientation, with the switch, the
+       diode, the clamp and the enable inverter below them
+
+The array's extraction puts 3.27 fF from the lsb node to fixed nodes and
+0.0003 fF to the top node beyond the units' own plate-edge coupling.
 
 .. image:: cap_dac_layout.png
+
+The comparator's loads stand as 26 columns of equal height: a ``vss`` dummy
+at each end, the twenty fixed units in a mirror-symmetric order, so that
+both loads share a centroid, and the trim segments stacked in four columns
+at the centre. Each chain starts and ends near the middle, so the dummies
+sit beside units that end no chain. The input pair is one row of six
+devices (dummy, ``inp``, ``inn``, ``inn``, ``inp``, dummy), each half of a
+side one device of 12.5 um by 2 um. The pre nodes rise from the array on
+metal 3 and reach the pair and the latch on metal 4, clear of the strobe,
+which stays in the top rows. The latch nodes cross over each other between
+two strobe lines at equal distances, so the strobe couples 0.446 fF into
+each. The extraction puts about 20 fF of wiring on each pre node beside its
+MIM capacitor. Every port and every net that a bench probes (``pre_p``,
+``pre_n``, ``group3_p`` to ``group0_n``, ``set``, ``reset``) is labelled on
+metal in the top cell.
+
+.. image:: comparator_layout.png
+
+.. image:: bias_layout.png

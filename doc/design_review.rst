@@ -433,7 +433,7 @@ The table lists every finding with the test or run that covers it.
        once the comparator is drawn.
      - trim_step reads only the comparator's ports.
      - ``fault.trim_sign`` caught by trim_step_min in CI, with the comparator
-       extracted from its layout (@TRIMSIGN@).
+       extracted from its layout (-0.440 mV at ff_hot).
    * - R27
      - minor
      - The wire loads on ``tap`` and ``vin`` would vanish with the divider's
@@ -455,9 +455,10 @@ The table lists every finding with the test or run that covers it.
      - A capacitor on each pre node, and a short bench of the pre nodes'
        peak above ``vdd`` with a row of 0.3 V.
      - pre_kick row in CI on the extracted comparator at every corner
-       (@KICK@). ``make strobe-kick`` on the schematics: input pair drain
-       to source at most 1.84 V and latch gates at most 1.98 V at ff_hot,
-       within the 1.98 V supply.
+       (202 mV at ff_hot, 148 mV at tt and 104 mV at ss_cold). ``make
+       strobe-kick`` on the schematics: input pair drain to source at most
+       1.84 V and latch gates at most 1.98 V at ff_hot, within the 1.98 V
+       supply.
    * - R29
      - serious
      - An ideal 100 fF held the kick only to 0.28 V, and a MIM unit loses
@@ -466,16 +467,18 @@ The table lists every finding with the test or run that covers it.
      - cap_mim_m3_1 of 8.85 x 8.85 um on each pre node (140 fF at the low
        capacitance corner), top plate on the pre node, bottom plate on
        ``vss``, drawn beside the pair alike on both sides.
-     - pre_kick at ff_hot on the extracted comparator (@KICKFF@).
+     - pre_kick at ff_hot on the extracted comparator (202 mV against
+       300 mV).
    * - R30
      - serious
      - model_sndr and model_vs_transistor shared block runs through a store
        in ``build/``, so one bench's figure rested on another's run.
      - The store, its lock and its test are gone, and each model bench
-       makes its own block runs (about 45 s a corner). The figure names do
-       not change.
-     - ``fault.msb_swap`` caught by model_sndr alone in CI (@MSB@); CI time
-       printed by ``.ci/run`` (@CITIME@).
+       makes its own block runs (23 to 26 s a corner in CI). The figure
+       names do not change.
+     - ``fault.msb_swap`` caught by model_sndr alone in CI (9.97 dB at
+       ss_cold); CI time printed by ``.ci/run`` (23 min 43 s on 8 cores, of
+       which make test 1417 s).
    * - R31
      - minor
      - Extracted and schematic offset sigmas from 30 samples each differ by
@@ -523,9 +526,10 @@ The table lists every finding with the test or run that covers it.
      - Each load's fixed 100 segments are ten units of 299.7 um, each as
        long as ten segments with their heads, alike on both sides; the trim
        segments stay whole units.
-     - The function bench at tt over its first 0.8 ms took @INSTR@
-       instructions under callgrind, against @INSTROLD@ with the 200
-       segments; the extracted comparator and bias add none of note
-       (@INSTRX@). trim_step at tt on the schematic before the capacitors
+     - The function bench at tt over its first 0.8 ms ran 92.0 G
+       instructions under callgrind with the ten units on the schematic,
+       against 100.0 G with the 200 segments, and 91.9 G with the comparator
+       and bias extracted. Whole 20 ms runs at tt took 616 s against 788 s
+       on the schematic (one run each, under like load). trim_step at tt on the schematic before the capacitors
        were added: steps 0.333 to 0.392 mV and ranges 5.43 and 5.41 mV,
        against 0.327 to 0.393 and 5.41 and 5.42 mV with the segments.

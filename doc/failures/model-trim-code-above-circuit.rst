@@ -28,3 +28,12 @@ Fix
   None yet. The model's trimmed spread is taken about its own nominal
   trips, so its 3-sigma figures stand, but its codes are not the circuit's.
   The miss is listed in ``signoff/pending``.
+
+Seen since
+  With a 140 fF capacitor on each pre node and the comparator and bias
+  extracted from their layouts, the trimmed_trip bench of the CI run finds
+  codes +2, +2 and +1 at tt, ss_cold and ff_hot, where the schematic
+  comparator without the capacitors gave 0, +1 and 0. The codes moved
+  towards the model's +2 once the pre nodes carried capacitance again, which
+  points at the light pre nodes. The model's records and the trip-level
+  search have not been made again on this revision.

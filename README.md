@@ -45,29 +45,30 @@ The datasheet is `doc/datasheet.rst`.
 ## 2. Results
 
 Every figure in the first table comes from one run of `.ci/run` on a clean
-clone of this revision, in which `signoff run signoff/cap_dac.toml` and
-`signoff run signoff/ilitrip.toml` simulated the three locked corners: tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
-85 C, low R and C). In every bench cap_dac is its drawn layout, extracted by
-Magic (capacitance only), and every other block is its schematic with
-junction areas. signoff labels such a mixed run "met on the schematic". The
-model's rows run the model with parameters from block runs at the same
-corner (the extracted array, the comparator, the divider and `vref`), and the
-logic rows run the controller's RTL and its routed netlist.
+clone of this revision, in which `signoff run` on `signoff/cap_dac.toml`,
+`signoff/comparator.toml` and `signoff/ilitrip.toml` simulated the three
+locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and
+ff_hot (1.98 V, 85 C, low R and C). In every bench the array, the comparator
+and the bias are their drawn layouts, extracted by Magic (capacitance only),
+and every other block is its schematic with junction areas. signoff labels
+such a mixed run "met on the schematic". The model's rows run the model with
+parameters from block runs at the same corner (the extracted array, the
+extracted comparator and bias, the divider and `vref`), and the logic rows
+run the controller's RTL and its routed netlist.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical, normal-mode errors | 0 | 0 | tt | extracted array, other blocks schematic |
-| function_corners, normal-mode errors | 0 | 0 at every corner | | extracted array, other blocks schematic |
-| trip_3lsb, test-mode trip errors at POR and BOR +-3 LSB | 0 | 0 at every corner | | extracted array, other blocks schematic |
-| dc_code_error, eight DC levels (see the note below) | at most 2 LSB | 0.137 LSB | tt | extracted array, other blocks schematic |
-| cmp_offset_sigma, 30 fixed-seed samples | at most 1.5 mV | 0.774 mV | tt | schematic |
+| function_typical, normal-mode errors | 0 | 0 | tt | extracted array, comparator and bias, other blocks schematic |
+| function_corners, normal-mode errors | 0 | 0 at every corner | | as function_typical |
+| trip_3lsb, test-mode trip errors at POR and BOR +-3 LSB | 0 | 0 at every corner | | as function_typical |
+| dc_code_error, eight DC levels (see the note below) | at most 2 LSB | 0.136 LSB | tt and ss_cold | as function_typical |
+| cmp_offset_sigma, 30 fixed-seed samples | at most 1.5 mV | 0.661 mV (`ilitrip.toml`), 0.659 mV (`comparator.toml`) | tt | extracted comparator and bias |
 | dac_boundary_steps, codes 7 to 8 and 127 to 128 | at most 0.5 LSB | 0.087, 0.075 and 0.102 LSB at tt, ss_cold and ff_hot | ff_hot | extracted array (`signoff/cap_dac.toml`) |
-| cmp_noise (stretch), from .noise | at most 300 uV | 193 uV | ff_hot | schematic, estimate |
-| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.57 uW (analog 1.47, controller 0.098) | tt | extracted array, other blocks schematic; controller routed, OpenSTA |
+| cmp_noise (stretch), from .noise | at most 300 uV | 138 uV | ff_hot | extracted comparator and bias, estimate |
+| power, tt, 1.8 V, cell at 1.4 V | at most 12 uW | 1.57 uW (analog 1.47, controller 0.098) | tt | as function_typical; controller routed, OpenSTA |
 | power_low (stretch) | at most 6 uW | 1.57 uW | tt | as power |
-| model_sndr, 120 Hz, 1.4 V p-p, mux held | at least 46 dB | 49.10 dB (49.22 at tt, 49.25 at ff_hot) | ss_cold | model, block parameters from the extracted array and schematics |
-| model_agreement, eight DC levels | at most 1 LSB | 0 at every corner | | model against extracted array and schematics |
+| model_sndr, 120 Hz, 1.4 V p-p, mux held | at least 46 dB | 49.18 dB (49.33 at tt, 49.39 at ff_hot) | ss_cold | model, block parameters from the extracted blocks and schematics |
+| model_agreement, eight DC levels | at most 1 LSB | 0 at every corner | | model against the circuit of function_typical |
 | logic_bench, controller around the model | 0 | 0 of 105 checks failed | | RTL and model in Icarus |
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | logic_route, routing and antenna violations | 0 | 0 | | routed controller, stock OpenROAD flow |
@@ -75,16 +76,17 @@ logic rows run the controller's RTL and its routed netlist.
 | divider_gain (the project's own row) | at most 0.75 LSB | 0.0006 LSB | ff_hot | schematic |
 | hold_droop (the project's own row), code 127 held for one conversion | at most 0.1 LSB | 0.063 LSB | ff_hot | extracted array, drivers schematic |
 | hold_droop_low_supply (the project's own row), ff, 85 C, 1.62 V | at most 0.1 LSB | 0.066 LSB | | as hold_droop |
-| preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.77 | ff_hot at 1.62 V | schematic |
+| preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.78 | ff_hot at 1.62 V | extracted comparator and bias |
+| pre_kick (the project's own row), pre nodes above `vdd` over a strobe cycle, preamplifier driven 300 mV to either side | at most 300 mV | 202 mV (148 at tt, 104 at ss_cold) | ff_hot | extracted comparator and bias |
 | logic_directed_cases (the project's own row) | 0 | 0 of 64 checks failed | | RTL in Icarus |
-| trim_step_min (the project's own row), every step from -15 to +15 | at least 0.2 mV | 0.283 mV (0.327 at tt, 0.390 at ff_hot) | ss_cold | schematic |
-| trim_step_max (the project's own row) | at most 0.7 mV | 0.466 mV (0.393 at tt, 0.333 at ss_cold) | ff_hot | schematic |
-| trim_step_sign (the project's own row), steps that do not lower the trip | 0 | 0 at every corner | | schematic |
-| trim_range_up and trim_range_down (the project's own rows), code 0 to +15 and to -15 | at least 4 mV | 4.60 and 4.60 mV (5.41 and 5.42 at tt, 6.40 and 6.41 at ff_hot) | ss_cold | schematic |
-| trim_switch_ron (the project's own row), weakest closed switch, ss_cold at 1.62 V | at most 0.03 segment | 0.023 segment | | schematic |
+| trim_step_min (the project's own row), every step from -15 to +15 | at least 0.2 mV | 0.277 mV (0.324 at tt, 0.381 at ff_hot) | ss_cold | extracted comparator and bias, decode schematic |
+| trim_step_max (the project's own row) | at most 0.7 mV | 0.457 mV (0.385 at tt, 0.326 at ss_cold) | ff_hot | as trim_step_min |
+| trim_step_sign (the project's own row), steps that do not lower the trip | 0 | 0 at every corner | | as trim_step_min |
+| trim_range_up and trim_range_down (the project's own rows), code 0 to +15 and to -15 | at least 4 mV | 4.49 and 4.48 mV (5.28 and 5.28 at tt, 6.29 and 6.27 at ff_hot) | ss_cold | as trim_step_min |
+| trim_switch_ron (the project's own row), weakest closed switch, ss_cold at 1.62 V | at most 0.03 segment | 0.023 segment | | as trim_step_min |
 | trim_path (the project's own row), 32 trim words through the controller and the decode | 0 | 0 errors at every corner | | co-simulated RTL, decode schematic |
-| trimmed_trip_codes (the project's own row), wrong codes at 0.25 LSB either side of codes 137 and 155 after the tester's search | 0 | 0 at every corner, codes found 0, +1 and 0 at tt, ss_cold and ff_hot | | extracted array, other blocks schematic |
-| trimmed_trip_range (the project's own row), search ended at -15 or +15 | 0 | 0 at every corner | | as trimmed_trip_codes |
+| trimmed_trip_codes (the project's own row), wrong codes at 0.25 LSB either side of codes 137 and 155 after the tester's search | 0 | 0 at every corner, codes found +2, +2 and +1 at tt, ss_cold and ff_hot | | as function_typical |
+| trimmed_trip_range (the project's own row), search ended at -15 or +15 | 0 | 0 at every corner | | as function_typical |
 
 At a code centre a right code reads under 0.5 LSB whatever its analog error,
 so the dc_code_error figure says only that all eight levels gave their codes.
@@ -92,9 +94,11 @@ Its potentiometer part (0.04 to 0.14 LSB) is the droop of `vref` under the
 potentiometer's 4.5 uA, which moves the input. The converter's accuracy below
 one LSB is measured by the trip-level search below.
 
-The trip voltages come from one run of `make trip-levels` on the same
-circuits (extracted array, lsb reset by its nfet alone), outside CI, without
-mismatch and with the trim at code 0. The error is from the programmed 800 and
+The trip voltages come from one run of `make trip-levels` outside CI on the
+revision before the comparator was drawn (extracted array, the comparator a
+schematic with 200 load segments and no pre-node capacitors), without
+mismatch and with the trim at code 0. They are not yet repeated on the drawn
+comparator. The error is from the programmed 800 and
 910 mV, with the rounding to the threshold codes 137 and 155 included (+0.47
 and -0.31 LSB), and the goal is 1.5 LSB at the worst corner.
 
@@ -104,8 +108,8 @@ and -0.31 LSB), and the goal is 1.5 LSB at the worst corner.
 | ss_cold | 802.00 mV | +0.34 LSB | 907.47 mV | -0.43 LSB |
 | ff_hot | 802.29 mV | +0.39 LSB | 907.47 mV | -0.43 LSB |
 
-The model's nominal trips (`make trip-sigma`, each corner's block parameters)
-lie 0.27 to 0.93 mV (0.05 to 0.16 LSB) below these; before the preamplifier
+The model's nominal trips (`make trip-sigma` on the same earlier revision,
+each corner's block parameters) lie 0.27 to 0.93 mV (0.05 to 0.16 LSB) below these; before the preamplifier
 loads were segmented for the trim they agreed within 0.33 mV, and the cause of
 the gap is open in `signoff/pending`. Over 200 fixed-seed mismatch samples of
 the model (capacitor and divider sigmas from the kit's models, comparator
@@ -117,12 +121,14 @@ transfer`).
 
 ### Offset trim
 
-The trim moves the comparator's trip by 0.283 to 0.466 mV a step (0.085 to
-0.141 LSB at the cell pin) with a range of at least 4.6 mV each way,
-and the tester's search on the whole circuit without mismatch found codes
-0, +1 and 0 at tt, ss_cold and ff_hot, with no wrong code at 0.25 LSB either
-side of the transitions into 137 and 155 (trimmed_trip rows of the CI run
-above). The records outside CI give the trimmed trip:
+The trim moves the comparator's trip by 0.277 to 0.457 mV a step (0.083 to
+0.138 LSB at the cell pin) with a range of at least 4.48 mV each way, and
+the tester's search on the whole circuit without mismatch found codes +2, +2
+and +1 at tt, ss_cold and ff_hot, with no wrong code at 0.25 LSB either side
+of the transitions into 137 and 155 (trimmed_trip rows of the CI run above,
+extracted comparator). On the earlier schematic comparator the same search
+found 0, +1 and 0. The records outside CI below were made on that earlier
+revision and are not yet repeated on the drawn comparator:
 
 | Record | Source | Untrimmed | Trimmed | Goal |
 |---|---|---|---|---|
@@ -132,35 +138,45 @@ above). The records outside CI give the trimmed trip:
 | the same, tt code applied at -20 and 85 C | model | | 0.253 LSB (-20 C, BOR) | 0.4 LSB |
 | the same, from the programmed levels (rounding included) at 3 sigma | model | 1.29 LSB | 0.592 LSB at the corners, 0.687 LSB over temperature | 3 LSB (specification) |
 
-Without mismatch the model's search finds code +2 at every corner, two steps
-above the circuit's at tt and ff_hot, which follows from the 0.11 to 0.16 LSB
-gap above; it is listed in `signoff/pending`.
+Without mismatch the model's search on the earlier revision found code +2 at
+every corner, two steps above that revision's circuit at tt and ff_hot, which
+follows from the 0.11 to 0.16 LSB gap above; it is listed in
+`signoff/pending` until the model's records are made again on the drawn
+chain.
 
 The same CI run printed the figures below without a row of their own. The
 decision times come from `signoff sim signoff/ilitrip.toml cmp_offset
 --corner tt,ss_cold,ff_hot --samples 0`, one run at each corner without
-mismatch, on the segmented loads of this revision (schematic).
+mismatch, on the extracted comparator and bias of this revision.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | preamplifier gain at the corner's supply (cmp_noise bench) | 13.7 | 13.2 | 13.8 |
 | DAC step 7 to 8, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.070 | 1.060 | 1.083 |
 | DAC step 127 to 128, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.087 | 1.075 | 1.102 |
-| comparator decision time (cmp_offset deck, no mismatch) | 0.81 ns | 3.4 ns | 0.53 ns |
+| comparator offset without mismatch (cmp_offset deck) | -0.088 mV | -0.068 mV | -0.068 mV |
+| comparator decision time (cmp_offset deck, no mismatch) | 0.93 ns | 5.3 ns | 0.56 ns |
 
 In the same run `signoff run signoff/cap_dac.toml` ended in SIGNOFF PASS:
 DRC clean in Magic and KLayout, LVS matched by netgen, the boundary-step row
 met at every corner, and the planted fault `bottom_plate` (a bit-7 unit joined
-to the bit-6 plate) caught by LVS. `signoff run signoff/ilitrip.toml` also ended in
-SIGNOFF PASS, with every row met, and caught its four planted faults:
+to the bit-6 plate) caught by LVS. `signoff run signoff/comparator.toml`
+ended in SIGNOFF PASS: DRC clean in Magic and KLayout for the comparator and
+the bias, LVS matched (93 devices and 15 ports, 26 devices and 4 ports), the
+offset row met on the extracted pair (0.659 mV over 30 samples at tt), and
+the planted fault `comparator_load_unit` (a dummy unit joined in series at
+the `pre_p` end of its load, in the layout alone) caught by LVS, which read
+2997 um in the schematic against 3296.7 um in the layout.
+`signoff run signoff/ilitrip.toml` also ended in SIGNOFF PASS, with every
+row met, and caught its four planted faults:
 `divider_ratio` (four units below the tap) by divider_gain (18.96 LSB),
 `msb_swap` (bits 7 and 6 exchange their unit counts in the layout and the
 schematic alike, so LVS still matches) by model_sndr (9.97 dB),
 `debounce_early` (the debounce confirms one code early) by logic_bench (21
 failed checks), and `trim_sign` (the decode drives each magnitude bit to the
-other side's load) by trim_step_min (-0.46 mV at ff_hot). `signoff/pending`
-holds one row, the model's trim code (above), which is a record outside CI
-and no row of signoff's.
+other side's load) by trim_step_min (-0.44 mV at ff_hot), read at the
+extracted comparator's ports. `signoff/pending` holds one row, the model's
+trim code (above), which is a record outside CI and no row of signoff's.
 
 The drawn array takes 6075 um2 (`cap_dac.area_um2` of the same run). Its
 extraction puts 3.27 fF from the lsb node to fixed nodes, against a budget of
@@ -175,6 +191,27 @@ the LSB-side units form one group at the centre, as the picture below shows
 (`make layout-png`).
 
 ![cap_dac layout](doc/cap_dac_layout.png)
+
+The comparator takes 21011 um2 and the bias 5593 um2 (`comparator.area_um2`
+and `bias.area_um2` of the same run). The comparator's 52 load units stand
+as one row of 26 columns, 304 um tall, which sets the block's height: a
+`vss` dummy at each end, the twenty fixed units in a mirror-symmetric order
+so that both loads share a centroid, and the trim segments stacked in four
+columns at the centre. The input pair is a row of four halves between two
+dummies (`inp`, `inn`, `inn`, `inp`), with the pre-node MIM capacitors
+beside it, and the StrongARM is drawn symmetric about its centre line. The
+latch nodes cross between two strobe lines at equal distances, because one
+line above them alone gave a 0.37 mV offset
+(`doc/failures/comparator-strobe-coupling.rst`). Without mismatch the
+extracted comparator's offset is -0.088 mV at tt, against -0.068 mV on the
+schematic. Over 200 fixed-seed samples at tt (`make offset-compare`, outside
+CI) its offset sigma is 0.746 mV against the schematic's 0.832 mV, 10.4 %
+lower, within the 15 % goal. The bias stands as 21 columns of the loads'
+orientation beside its four devices.
+
+![comparator layout](doc/comparator_layout.png)
+
+![bias layout](doc/bias_layout.png)
 
 The power figure counts every current from `vdd`, `vcell`, `vref` and `vcm`
 over two conversions at tt: about 0.82 uW from `vdd` and 0.65 uW from the
@@ -193,12 +230,13 @@ derate, its worst slack is the hold slack of 0.194 ns at the fast corner
 (ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
 1.60 V), since each phase of the 15 kHz clock lasts 33 us.
 
-`make test` took 1476 s in that CI run and the whole `.ci/run` 24 min 41 s on
-this machine's 8 cores, with an empty HOME on a clean clone, within the
-30-minute limit. The 20 ms whole-circuit transient (function bench) took 625
-to 705 s a corner on one thread in that run, with eight benches running at a
-time; the segmented comparator loads made every whole-circuit run slower (see
-the design review, W6).
+`make test` took 1417 s in that CI run and the whole `.ci/run` 23 min 43 s
+on this machine's 8 cores, with an empty HOME on a clean clone, within the
+30-minute limit; the spec check of `ilitrip.toml` took 1090 s and its faults
+89 s. The fixed part of each comparator load is ten units of 299.7 um in
+place of 100 segments, which took the function bench's first 0.8 ms at tt
+from 100.0 to 92.0 G instructions under callgrind; the extraction of the
+comparator and the bias added none of note (91.9 G).
 
 The circuit has no feedback amplifier, and its only bias is fed from a
 resistor, so no stability or start-up run applies.
@@ -294,8 +332,9 @@ The folders are laid out as below.
 
 These were seen in block and whole-circuit runs.
 
-- Untrimmed, the converter steps into each threshold code 0.075 to 0.125 LSB
-  below the ideal transition at every corner (`make trip-levels`). The model's
+- Untrimmed, the converter stepped into each threshold code 0.075 to 0.125 LSB
+  below the ideal transition at every corner (`make trip-levels`, on the
+  revision before the comparator was drawn). The model's
   block parameters place it 0.17 to 0.27 LSB below: at code 137 and tt the
   extracted bit weights stand 0.04 % short of binary (-0.08 LSB), the
   potentiometer's 4.5 uA through the 100 Ohm source of `vref` drops it by
@@ -306,22 +345,22 @@ These were seen in block and whole-circuit runs.
   The wafer-sort trim removes the shift of each die either way, apart from the
   board's `vref` droop, which the tester's `vref` does not have.
 - The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
-  supply (10.77 against the 10 that the offset budget assumes), not at ss_cold.
+  supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
   The row preamp_gain holds the margin of 8 % in CI.
-- The latch's reset edge kicks the preamplifier's pre nodes above `vdd`: up to
-  1.18 V at ff_hot and 0.83 V at ss_cold when the preamplifier is driven to
-  one side, as in the first bits of a conversion, since the pre node that
-  carries no current is held only by its 3 MOhm load (`make strobe-kick`,
-  schematic; the whole-circuit `make vin-kick` run saw 1.20 V). The floating
-  top node follows `pre_p` through the gate-drain capacitance of the input
-  device on `inn`: it moves by up to 6.2 mV (1.8 LSB at the top node) within
-  the edge and keeps at most 0.042 mV (0.012 LSB) by the next strobe. The trim
-  switch nodes at the `vdd` end of each load rise at most 67 mV above `vdd`,
-  and only with the kicked side's groups inserted; no trim switch junction
-  conducts (at most 9e-17 A). The lumped loads of the earlier revision kept
-  the kick near 0.4 V; the drawn comparator is to keep the pre nodes short and
-  away from the strobe, and its extraction will say whether they need a
-  capacitance of their own. `doc/kick_records.rst` gives the tables.
+- The latch's reset edge kicks the preamplifier's pre nodes above `vdd`,
+  most when the preamplifier is driven to one side, as in the first bits of a
+  conversion. Before each pre node had its 140 fF MIM capacitor the kick
+  reached 1.18 V at ff_hot. It is now 202 mV at ff_hot on the extracted
+  comparator (pre_kick row, limit 300 mV), and on the schematic the input
+  pair sees at most 1.84 V from drain to source and the latch gates at most
+  1.98 V, within the supply (`make strobe-kick`). The floating top node keeps
+  at most 0.057 mV (0.016 LSB) of the kick by the next strobe, and no trim
+  switch junction conducts. `doc/kick_records.rst` gives the tables.
+- The comparator benches strobe every 4 us, and the pre-node capacitors
+  (0.4 to 0.6 us with the loads) leave part of the reset kick by the next
+  strobe there. The trim ranges read 2 to 3 % lower than before the
+  capacitors (4.48 against 4.60 mV at ss_cold); in a conversion the strobes
+  are a clock cycle apart and the nodes settle fully.
 - The kick on `vin` when sampling ends was measured in the front end with the
   cell at 0 and 1.5 V and the potentiometer at either rail (`make vin-kick`,
   ss_cold and ff_hot): `vin` stays between -31 mV and 0.920 V, and the off
