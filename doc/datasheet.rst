@@ -680,7 +680,9 @@ systematic shift. The step follows the input pair's weak inversion, so it
 grows with absolute temperature. The bench strobes every 4 us, and the
 pre-node capacitors leave part of the reset kick at the next strobe there,
 so the ranges read 2 to 3 % below those of the same loads without the
-capacitors; in a conversion the strobes are a clock cycle apart.
+capacitors. A copy of the tt deck on the schematic that strobes every 12 us
+read 5.41 and 5.42 mV, as the loads gave without the capacitors; in a
+conversion the strobes are a clock cycle apart.
 
 6.2 Wafer-sort procedure
 ------------------------

@@ -359,8 +359,10 @@ These were seen in block and whole-circuit runs.
 - The comparator benches strobe every 4 us, and the pre-node capacitors
   (0.4 to 0.6 us with the loads) leave part of the reset kick by the next
   strobe there. The trim ranges read 2 to 3 % lower than before the
-  capacitors (4.48 against 4.60 mV at ss_cold); in a conversion the strobes
-  are a clock cycle apart and the nodes settle fully.
+  capacitors (4.48 against 4.60 mV at ss_cold). A copy of the tt deck that
+  strobes every 12 us read the ranges of the loads without the capacitors
+  (5.41 and 5.42 mV); in a conversion the strobes are a clock cycle apart and
+  the nodes settle fully.
 - The kick on `vin` when sampling ends was measured in the front end with the
   cell at 0 and 1.5 V and the potentiometer at either rail (`make vin-kick`,
   ss_cold and ff_hot): `vin` stays between -31 mV and 0.920 V, and the off
