@@ -458,7 +458,8 @@ The table lists every finding with the test or run that covers it.
        (202 mV at ff_hot, 148 mV at tt and 104 mV at ss_cold). ``make
        strobe-kick`` on the schematics: input pair drain to source at most
        1.84 V and latch gates at most 1.98 V at ff_hot, within the 1.98 V
-       supply.
+       supply; on the extraction at ff_hot and code 0, 1.78 V and 1.97 V
+       (kick records, section 2).
    * - R29
      - serious
      - An ideal 100 fF held the kick only to 0.28 V, and a MIM unit loses

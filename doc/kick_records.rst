@@ -184,7 +184,14 @@ capacitors the same record read 1.18 V at ff_hot, with 2.57 V across the
 input pair. With them the input pair never sees more than the supply across
 its drain and source, and no gate oxide of the latch sees more than the
 supply. The pre_kick row holds the pre nodes to 0.3 V above ``vdd`` at every
-corner in CI, on the extracted comparator.
+corner in CI, on the extracted comparator. The extraction keeps the inner
+nets under their schematic names, so a copy of the pre_kick run at ff_hot
+(``signoff sim signoff/ilitrip.toml pre_kick --corner ff_hot``, its deck
+extended to read ``tail``, ``sa_tail``, ``drain_a`` and ``drain_b``, code 0)
+read the extracted comparator too: 202 mV above ``vdd`` on the pre nodes,
+at most 1.78 V from drain to source of the input pair and at most 1.97 V
+between a latch input gate and its drain or source, within the 1.98 V
+supply.
 
 The trim switch nodes rise above ``vdd`` only when the kicked side's groups
 are inserted (code +15 or -15). At 22 mV of forward bias a pfet junction

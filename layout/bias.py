@@ -104,7 +104,7 @@ def build():
     # cmp_en to the inverter input. The input's li is too narrow for a pad,
     # so the contact lands on it bare.
     input_x, input_y = inverter_x + 0.485, CELL_Y - 1.195
-    draw.rect(kit.VIAS[1][0], input_x - 0.085, input_y - 0.085, input_x + 0.085, input_y + 0.085)
+    draw.rect(kit.MCON, input_x - 0.085, input_y - 0.085, input_x + 0.085, input_y + 0.085)
     draw.stack(input_x, input_y, 1, 1)
     draw.hwire(1, TAP_X - 1.0, input_x, input_y, 0.3)
     draw.label(1, "cmp_en", TAP_X - 0.7, input_y)

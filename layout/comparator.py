@@ -7,10 +7,9 @@ import math
 import gdstk
 
 import kit
-from kit import LI, MET1, MET2
+from kit import LI, MCON, MET1, MET2, VIA1, VIA2
 
 DEVICES = kit.BUILD / "comparator_devices"
-VIA1, VIA2, MCON = (68, 44), (69, 44), (67, 44)
 
 # ---------------------------------------------------------------------------
 # Floorplan

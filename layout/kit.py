@@ -14,9 +14,10 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELL_LIBRARY = Path(PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
 
 LI, MET1, MET2, MET3, MET4 = (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)
+MCON, VIA1, VIA2, VIA3 = (67, 44), (68, 44), (69, 44), (70, 44)
 METALS = [LI, MET1, MET2, MET3, MET4]
 # via below each metal level, with its cut size
-VIAS = [None, ((67, 44), 0.17), ((68, 44), 0.15), ((69, 44), 0.2), ((70, 44), 0.2)]
+VIAS = [None, (MCON, 0.17), (VIA1, 0.15), (VIA2, 0.2), (VIA3, 0.2)]
 PADS = [0.29, 0.4, 0.4, 0.5, 0.5]
 
 
