@@ -478,8 +478,8 @@ The table lists every finding with the test or run that covers it.
        makes its own block runs (23 to 26 s a corner in CI). The figure
        names do not change.
      - ``fault.msb_swap`` caught by model_sndr alone in CI (9.97 dB at
-       ss_cold); CI time printed by ``.ci/run`` (23 min 43 s on 8 cores, of
-       which make test 1417 s).
+       ss_cold); CI time printed by ``.ci/run`` (23 min 38 s on 8 cores, of
+       which make test 1413 s).
    * - R31
      - minor
      - Extracted and schematic offset sigmas from 30 samples each differ by

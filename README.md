@@ -230,10 +230,10 @@ derate, its worst slack is the hold slack of 0.194 ns at the fast corner
 (ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
 1.60 V), since each phase of the 15 kHz clock lasts 33 us.
 
-`make test` took 1417 s in that CI run and the whole `.ci/run` 23 min 43 s
+`make test` took 1413 s in that CI run and the whole `.ci/run` 23 min 38 s
 on this machine's 8 cores, with an empty HOME on a clean clone, within the
-30-minute limit; the spec check of `ilitrip.toml` took 1090 s and its faults
-89 s. The fixed part of each comparator load is ten units of 299.7 um in
+30-minute limit; the spec check of `ilitrip.toml` took 1097 s and its faults
+85 s. The fixed part of each comparator load is ten units of 299.7 um in
 place of 100 segments, which took the function bench's first 0.8 ms at tt
 from 100.0 to 92.0 G instructions under callgrind; the extraction of the
 comparator and the bias added none of note (91.9 G).
