@@ -53,7 +53,7 @@ figure: $(BENCH_DIR)/tb_ilitrip_ctrl.vvp
 	sed -nE 's/^logic directed: [0-9]+ passed, ([0-9]+) failed$$/failures = \1/p' $(BENCH_DIR)/tb_figure.log \
 	    | grep . || { echo "no closing line in the directed bench log" >&2; exit 1; }
 
-$(BENCH_DIR)/tb_ilitrip_ctrl.vvp: $(BENCH_SRC) $(CTRL_SRC) tb_straps.svh
+$(BENCH_DIR)/tb_ilitrip_ctrl.vvp: $(BENCH_SRC) $(CTRL_SRC) tb_straps.svh tb_harness.svh
 	mkdir -p $(BENCH_DIR)
 	iverilog -g2012 -Wall -o $@ $(BENCH_SRC) $(CTRL_SRC)
 

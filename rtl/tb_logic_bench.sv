@@ -22,27 +22,15 @@ module tb_logic_bench;
 
     real        vcell;
     real        vpot;
-    logic       clk;
-    logic       rst_n;
-    logic       test;
-    logic       test_ch;
-    logic [3:0] por_sel;
-    logic [1:0] bor_sel;
-    logic [4:0] debounce;
-    logic [4:0] trim = 5'd0;
-    logic       soft_rst_n;
-    logic       cnt_en;
-    logic       eoc;
-    logic       vc_bat_mux;
-    logic [7:0] out;
-    logic       data_en;
+
+    // the model's inner conversion signals, for the trim watch
+    wire        sample = dut.sample;
+    wire        strobe = dut.strobe;
+    wire [4:0]  trim_q = dut.ctrl.trim_q;
+
+    `include "tb_harness.svh"
 
     ilitrip_model dut (.*);
-
-    initial begin
-        clk = 1'b0;
-        forever #HALF_PERIOD clk = ~clk;
-    end
 
     // -----------------------------------------------------------------------
     // Levels and codes
@@ -265,49 +253,8 @@ module tb_logic_bench;
     end
 
     // -----------------------------------------------------------------------
-    // Trim watch
-    // -----------------------------------------------------------------------
-
-    // The registered trim at every strobe of the latest conversion
-    int         decisions;
-    logic [4:0] decision_trim;
-    bit         decision_steady;
-
-    always @(posedge dut.sample) decisions = 0;
-
-    always @(posedge dut.strobe) begin
-        if (decisions == 0) begin
-            decision_trim   = dut.ctrl.trim_q;
-            decision_steady = 1'b1;
-        end else begin
-            decision_steady &= (dut.ctrl.trim_q === decision_trim);
-        end
-        decisions++;
-    end
-
-    int trim_strays;
-
-    always @(dut.ctrl.trim_q) begin
-        #1;
-        if (rst_n === 1'b1 && eoc !== 1'b1) trim_strays++;
-    end
-
-    // -----------------------------------------------------------------------
     // Check bookkeeping
     // -----------------------------------------------------------------------
-
-    int    passed;
-    int    failed;
-    string case_name;
-
-    task automatic check(string name, bit ok, string detail);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s, %s: %s (at %0.1f us)", case_name, name, detail, $realtime / 1000.0);
-        end
-    endtask
 
     task automatic begin_case(string name);
         case_name      = name;
@@ -369,11 +316,6 @@ module tb_logic_bench;
         cell_codes(count);
     endtask
 
-    task automatic check_decisions(string name, logic [4:0] word);
-        check(name, decisions == 8 && decision_steady && decision_trim === word,
-              $sformatf("%0d strobes, trim_q %0d, steady %b, expected %0d", decisions, decision_trim,
-                        decision_steady, word));
-    endtask
 
     // -----------------------------------------------------------------------
     // Cases
