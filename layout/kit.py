@@ -10,7 +10,9 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    raise SystemExit("layout: PDK_ROOT is not set (the folder that holds sky130A)")
 CELL_LIBRARY = Path(PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
 
 LI, MET1, MET2, MET3, MET4 = (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)

@@ -13,7 +13,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    raise SystemExit("sizing_tables: PDK_ROOT is not set (the folder that holds sky130A)")
 LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TABLES = Path(__file__).resolve().parent / "tables"
