@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from bench_post import full_scale, levels  # noqa: E402
 from events import REQUIRED, conversion_events, read_waveforms  # noqa: E402
 from measure import FULL_SCALE_CELL, MeasurementError, lsb, sndr_db  # noqa: E402
-from model_params import PARAMETER_FILE, bench_body, read_parameters, run_spice  # noqa: E402
+from model_params import PARAMETER_FILE, read_parameters  # noqa: E402
+from spice_run import bench_body, run_spice  # noqa: E402
 
 SOURCES = ["model/ilitrip_afe.sv", "model/ilitrip_model.sv", "rtl/ilitrip_ctrl.sv", "model/tb_model_record.sv"]
 SEED = 1

@@ -4,10 +4,8 @@
 # ---------------------------------------------------------------------------
 import argparse
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +16,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from events import read_waveforms  # noqa: E402
 from measure import MeasurementError  # noqa: E402
+from spice_run import bench_body, environment, run_spice  # noqa: E402
 
 PARAMETER_FILE = "model_params.txt"
 CODES = 256
@@ -27,10 +26,6 @@ TRIM_STEP_FIGURES = ["step_min_mv", "step_max_mv", "wrong_sign_steps", "range_up
                      "minus_zero_mv"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                         r"is not a valid .* line|^\s*undefined parameter|unable to open|too (few|many) parameters",
-                         re.IGNORECASE | re.MULTILINE)
-
 # ---------------------------------------------------------------------------
 # array run plan
 # ---------------------------------------------------------------------------
@@ -255,50 +250,6 @@ def figures_of(text):
     return found
 
 
-def spice_errors(text):
-    return [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
-
-
-def run_spice(folder, name, title, body, header, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = spice_errors(text)
-    if done.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit status {done.returncode}"
-        raise MeasurementError(f"ngspice run {name} failed: {reason}; see {log}")
-    return text
-
-
-def expand_deck(path, root, parents=()):
-    """The deck's text with $ROOT filled in and its project includes written out.
-
-    ngspice does not fill in $ROOT inside an included file, so every include
-    under the root is written into the text.
-    """
-    lines = []
-    for line in Path(path).read_text().replace("$ROOT", str(root)).splitlines():
-        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if match and match[1].startswith(str(root)):
-            included = Path(match[1])
-            if included in parents:
-                raise MeasurementError(f"{included} includes itself")
-            lines += expand_deck(included, root, (*parents, Path(path))).splitlines()
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def bench_body(path, root):
-    """A bench deck without its title line and .end, with $ROOT filled in."""
-    lines = expand_deck(path, root).splitlines()
-    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-
-
 def check_extracted(netlist):
     """The array in the netlist must be the extracted one, which alone carries wiring capacitors."""
     text = Path(netlist).read_text(errors="replace")
@@ -387,13 +338,6 @@ def extract(folder, header, netlist, vref, vcm, trim=True):
         **{f"trim_{name}": value for name, value in steps.items()},
     }
     return values, extra
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; run this through signoff or give the option")
-    return value
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from events import conversion_events, read_waveforms, sampled_input  # noqa: E402
 from measure import FULL_SCALE_CELL, MeasurementError, lsb  # noqa: E402
-from model_params import bench_body, environment, run_spice  # noqa: E402
+from spice_run import bench_body, environment, run_spice  # noqa: E402
 from trim_search import HIGHEST, LOWEST, SORT_CODE, SORT_LEVEL, SearchError, search, trim_word  # noqa: E402
 from trip_levels import Search, error_lsb  # noqa: E402
 
