@@ -20,7 +20,7 @@ cosim: setup
 	$(MAKE) -C rtl cosim
 
 # ---------------------------------------------------------------- drawn blocks
-DRAWN := cap_dac comparator bias
+DRAWN := cap_dac comparator bias divider input_mux
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -74,16 +74,6 @@ VDD_X = column_x(25) + 2.5
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-class Drawing(kit.Drawing):
-    """Wires with square ends, so that corners and pads overlap fully."""
-
-    def hwire(self, level, x0, x1, y, width):
-        super().hwire(level, min(x0, x1) - width / 2, max(x0, x1) + width / 2, y, width)
-
-    def vwire(self, level, x, y0, y1, width):
-        super().vwire(level, x, min(y0, y1) - width / 2, max(y0, y1) + width / 2, width)
-
-
 class Mos:
     """A placed transistor with its strips, gate pad and ring rail."""
 
@@ -117,19 +107,6 @@ def narrow_via(draw, x, y, low=1, high=2, flat=False):
         draw.rect(MET2, x - 0.15, y - 0.2, x + 0.15, y + 0.2)
         draw.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         draw.stack(x, y, 3, high)
-
-
-def allocate(spans):
-    """Tracks for {net: (x0, x1)}, nets sharing a track kept 1 um apart."""
-    ends, track_of = [], {}
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1]):
-        free = [index for index, end in enumerate(ends) if x0 > end + 1.0]
-        track_of[net] = free[0] if free else len(ends)
-        if free:
-            ends[free[0]] = x1
-        else:
-            ends.append(x1)
-    return track_of, len(ends)
 
 
 def vss_rail(draw, y0, y1):
@@ -187,7 +164,7 @@ class Array:
         for end, sign, base in (("top", 1, self.height + 0.9), ("bottom", -1, -0.9)):
             spans = {index: sorted((column_x(a), column_x(b)))
                      for index, (e, a, b) in enumerate(straps) if e == end}
-            track_of, count = allocate(spans)
+            track_of, count = kit.allocate(spans)
             for index, (x0, x1) in spans.items():
                 y = base + sign * TRACK * track_of[index]
                 for x in (x0, x1):
@@ -214,7 +191,7 @@ def build():
     library = gdstk.Library("comparator")
     devices = kit.load(library, DEVICES, DEVICE_LIST)
     cells = kit.standard_cells(library, [f"sky130_fd_sc_hd__{name}" for name, _, _ in KIT_ROW])
-    draw = Drawing(library.new_cell("comparator"))
+    draw = kit.SquareDrawing(library.new_cell("comparator"))
 
     array = Array(draw, devices)
     straps, exits = array.straps()
@@ -244,7 +221,7 @@ def build():
     for name, (x, _) in risers.items():
         sources[name.split("_")[0] if name.startswith("vdd") else name].append(x)
     sources["vdd"].append(VDD_X)
-    track_of, count = allocate({net: (min(xs), max(xs)) for net, xs in sources.items()})
+    track_of, count = kit.allocate({net: (min(xs), max(xs)) for net, xs in sources.items()})
     channel = edges["top"] + 1.2
     track_y = {net: channel + TRACK * index for net, index in track_of.items()}
 

@@ -104,6 +104,29 @@ class Drawing:
         self.cell.add(gdstk.Label(text, (x, y), layer=METALS[level][0], texttype=5))
 
 
+class SquareDrawing(Drawing):
+    """Wires with square ends, so that corners and pads overlap fully."""
+
+    def hwire(self, level, x0, x1, y, width):
+        super().hwire(level, min(x0, x1) - width / 2, max(x0, x1) + width / 2, y, width)
+
+    def vwire(self, level, x, y0, y1, width):
+        super().vwire(level, x, min(y0, y1) - width / 2, max(y0, y1) + width / 2, width)
+
+
+def allocate(spans):
+    """Tracks for {net: (x0, x1)}, nets sharing a track kept 1 um apart."""
+    ends, track_of = [], {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1]):
+        free = [index for index, end in enumerate(ends) if x0 > end + 1.0]
+        track_of[net] = free[0] if free else len(ends)
+        if free:
+            ends[free[0]] = x1
+        else:
+            ends.append(x1)
+    return track_of, len(ends)
+
+
 # ---------------------------------------------------------------------------
 # Picture
 # ---------------------------------------------------------------------------
