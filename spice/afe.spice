@@ -88,7 +88,10 @@ Xb_trim0      trim0      vss vss vdd vdd trim0_c      sky130_fd_sc_hd__buf_1
 * ---------------------------------------------------------------- wire loads between blocks
 * values for about 100 um of metal 2 at 0.1 fF/um unless noted
 Cw_top      top       vss 10f
-Cw_vin_mux  vin       vss 10f
+* The mux (4.3 x 8.7 um) stands between the divider's tap spine at its right
+* edge and the array's vin pins on its left edge, about 30 um of metal 2 each.
+Cw_tap      tap       vss 3f
+Cw_vin      vin       vss 3f
 Cw_nbias    nbias     vss 10f
 Cw_cmp      cmp_a     vss 5f
 Cw_vref     vref      vss 30f

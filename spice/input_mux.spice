@@ -4,6 +4,7 @@
 .subckt input_mux in0 in1 sel vin vdd vss
 
 * ---------------------------------------------------------------- select inverter
+* smallest kit inverter, sel_b drives only two 1/0.15 um gates
 Xsel_inv sel vss vss vdd vdd sel_b sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- cell channel, sel = 0
@@ -16,8 +17,4 @@ XP0 in0 sel   vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * same pair as the cell channel, so both inputs see one load on vin
 XN1 in1 sel   vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1 in1 sel_b vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---------------------------------------------------------------- wire loads
-* mux output to the array's input switches, about 150 um of metal 2
-Cw_vin vin vss 15f
 .ends input_mux
