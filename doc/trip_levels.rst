@@ -54,12 +54,58 @@ every run are written to ``build/trip_levels/``.
 2. Results
 ==========
 
-The table gives the trip voltages on the drawn array, extracted by Magic
-(capacitance only), with the lsb node reset by its nfet alone and the
-comparator's loads segmented for the offset trim, at trim code 0. Every other
-block is its schematic with junction areas, and no mismatch is applied. The
-figures come from one run of ``make trip-levels`` on the revision that added
-the offset trim; its times were taken with every core of the machine busy.
+The table gives the trip voltages at trim code 0 with every analog block but
+the plate drivers extracted from its layout by Magic (capacitance only): the
+divider, the mux, the array, the comparator with its 140 fF pre-node
+capacitors, and the bias. The plate drivers, the trim decode and the interface
+cells are schematics of kit cells with junction areas, and no mismatch is
+applied. The figures come from one run of ``make trip-levels`` on the
+revision that drew the divider and the mux, with the other records of that
+revision running beside it on the machine's eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 14 12 10 12
+
+   * - Corner
+     - POR trip (mV)
+     - Error (LSB)
+     - BOR trip (mV)
+     - Error (LSB)
+     - Runs
+     - Time (s)
+   * - tt
+     - 801.42
+     - +0.242
+     - 906.59
+     - -0.582
+     - 6
+     - 840
+   * - ss_cold
+     - 801.42
+     - +0.242
+     - 906.59
+     - -0.582
+     - 6
+     - 881
+   * - ff_hot
+     - 801.12
+     - +0.192
+     - 906.30
+     - -0.632
+     - 7
+     - 937
+
+The worst error is -0.632 LSB, at the BOR threshold at ff_hot. Against the
+ideal transitions the converter trips 0.22 to 0.28 LSB low at tt and ss_cold
+and 0.28 to 0.33 LSB low at ff_hot. In every run conversion 2 gave the same
+code as conversion 3.
+
+On the revision that added the offset trim, with the comparator a schematic
+whose loads were cut into 200 segments and whose pre nodes carried no
+capacitor of their own, the same search gave the figures below. That
+revision's array was drawn and extracted, and every other block was its
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +140,10 @@ the offset trim; its times were taken with every core of the machine busy.
      - 6
      - 660
 
-The worst error is -0.432 LSB, at the BOR threshold at every corner. Against
-the ideal transitions the converter trips 0.075 to 0.125 LSB low.
+Those trips lay 0.075 to 0.125 LSB below the ideal transitions, 0.15 LSB
+above the other runs of this record. With the pre-node capacitors in place
+the trips fall back to within one search step of the revision before the
+trim, so the light pre nodes moved the trips and the drawn chain does not.
 
 Before the trim, with each preamplifier load one long resistor, the same
 search on the same drawn array gave the figures below.

@@ -162,7 +162,7 @@ def simulate(options, corner, por_level, bor_level):
 
 
 def netlist_of(out):
-    """Source of the array and a digest of every cell that the run simulated."""
+    """The extracted cells and a digest of every cell that the run simulated."""
     files = sorted(out.glob("spec/trip_levels/*/cells.spice"))
     if len(files) != 1:
         raise MeasurementError(f"{len(files)} cell netlists under {out}, 1 expected")
@@ -174,8 +174,8 @@ def netlist_of(out):
         raise MeasurementError(f"{log} is missing or reports source stepping")
 
     text = files[0].read_text()
-    array = "extracted" if re.search(r"^\* cap_dac, extracted", text, re.MULTILINE) else "schematic"
-    return f"{array} array, cells {hashlib.sha256(text.encode()).hexdigest()[:12]}"
+    extracted = ", ".join(re.findall(r"^\* (\w+), extracted", text, re.MULTILINE)) or "none"
+    return f"extracted {extracted}; cells {hashlib.sha256(text.encode()).hexdigest()[:12]}"
 
 
 def search_corner(options, corner):

@@ -29,8 +29,8 @@ The signal path and the controller are shown below.
 
 | Block | File | Contents |
 |---|---|---|
-| divider | `spice/divider.spice` | five res_high_po units of 600 kOhm (2 above the tap, 3 below), 5 pF nfet decap on the tap |
-| input_mux | `spice/input_mux.spice` | two transmission gates and a select inverter |
+| divider | `spice/divider.spice`, `layout/divider.py` | five res_high_po_0p69 units of 600 kOhm (2 above the tap, 3 below), each drawn as four segments of 318.25 um in one interdigitated row with a vss dummy at each end, 5 pF nfet decap on the tap; drawn, and extracted in every bench |
+| input_mux | `spice/input_mux.spice`, `layout/input_mux.py` | two transmission gates and a select inverter, the channels drawn as mirror images about the output; drawn, and extracted in every bench |
 | cap_dac | `spice/cap_dac.spice`, `layout/cap_dac.py` | 40 MIM units of 34 fF, bridge-split 16 8 4 2 1 + dummy / bridge 1 / 4 2 1, top-plate reset switches, bottom-plate switch transistors; drawn, and extracted in every bench |
 | plate_driver | `spice/plate_driver.spice` | break-before-make gates of one bottom plate, with variants for the LSB side and the dummy, and the late fall that the bit drivers share |
 | comparator | `spice/comparator.spice`, `layout/comparator.py` | nMOS input quad loaded by ten 299.7 um res_high_po_0p35 units a side (100 segments of 29.1 um) and trim groups of 8, 4, 2 and 1 segments shorted by pfets, in one interdigitated array with a vss dummy at each end; a 140 fF MIM capacitor on each pre node; StrongARM latch, set-reset latch of kit cells; drawn, and extracted in every bench |
@@ -280,7 +280,7 @@ out.
 | `make trip-levels` | POR and BOR trip voltages at the three locked corners, by a binary search of held cell levels on the whole circuit, about 8 minutes a corner on one thread each | `doc/trip_levels.rst` |
 | `make crossings` | each block's shortest bench at three crossing corners of `runs/crossings.toml` | `doc/crossings.rst` |
 | `make mismatch` | divider ratio over 30 fixed seeds, and dc_levels at ss_cold with a 40 % high clock phase | `doc/mismatch.rst` |
-| `make layout-png` | the pictures of the drawn blocks, `doc/cap_dac_layout.png`, `doc/comparator_layout.png` and `doc/bias_layout.png` | |
+| `make layout-png` | the pictures of the drawn blocks, `doc/cap_dac_layout.png`, `doc/comparator_layout.png`, `doc/bias_layout.png`, `doc/divider_layout.png` and `doc/input_mux_layout.png` | |
 | `make offset-compare` | the comparator's offset sigma over 200 fixed-seed samples at tt, extracted and schematic (`signoff/comparator.toml`), about 15 minutes on 6 cores | `doc/datasheet.rst`, section 10 |
 | `make tables` | the sizing tables in `python/tables/` | |
 | `make flow` | the controller through the stock OpenROAD flow and its gate-level power, about 2 minutes on 2 cores; `make test` runs it first | |
@@ -317,15 +317,15 @@ The folders are laid out as below.
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, and `afe.spice` above them |
-| `layout/` | the drawing scripts of the array, the comparator and the bias, and `kit.py`, which runs the kit's device generator and holds the layer table and drawing helpers they share |
+| `layout/` | the drawing scripts of the array, the comparator, the bias, the divider and the mux, and `kit.py`, which runs the kit's device generator and holds the layer table and drawing helpers they share |
 | `runs/` | configurations of the runs outside CI (trip levels, crossing corners, mismatch, a whole-circuit fault run, trim mismatch and drift, the vin and strobe kicks) |
-| `rtl/` | controller, co-simulation wrapper, directed testbench, the testbench around the model, the reset test and their Makefile |
+| `rtl/` | controller, co-simulation wrapper, directed testbench, the testbench around the model, the reset test, the pins, checks and trim watch that both testbenches include, and their Makefile |
 | `model/` | real-number model of the front end, the whole IP around the controller RTL, and its record testbench |
 | `flow/` | the controller's stock-flow settings, constraints, and the scripts for its routing and gate-level power |
 | `benches/` | ngspice decks named after their benches, board sources, the array with its drivers (`array.inc`) and the whole-IP netlist |
-| `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, the tester's trim search and its whole-circuit bench, sizing tables and plots |
+| `python/` | measurements (code error, FFT SNDR), bench figures, reference reset monitor, the ngspice runs of the command benches, the tester's trim search and its whole-circuit bench, sizing tables and plots |
 | `tests/` | pytest cases of the measurements, and the planted faults in `tests/faults/` |
-| `signoff/` | `ilitrip.toml` (whole IP), `cap_dac.toml` (drawn array), `comparator.toml` (drawn comparator and bias), the copied locked limits and `pending` |
+| `signoff/` | `ilitrip.toml` (whole IP), `cap_dac.toml` (drawn array), `comparator.toml` (drawn comparator and bias), `divider.toml` (drawn divider and mux), the copied locked limits and `pending` |
 | `doc/` | design review table, design failure notes and plots |
 
 ## 6. Known weak points
