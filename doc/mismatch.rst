@@ -60,6 +60,28 @@ At 910 mV the spread alone gives 0.116 LSB at 3 sigma. The sample mean of
 0.014 LSB is two standard errors from the nominal 0.0004 LSB, and with it the
 upper bound is 0.131 LSB.
 
+1.4 Drawn divider and mux
+------------------------
+
+Once the divider and the mux were drawn, the same command was run again on
+their extractions (``runs/divider_mismatch.toml`` now includes
+``signoff/divider.toml``, which lists both blocks with their layouts). The
+kit's mismatch acts on each drawn segment, so each unit of four segments
+keeps the sigma of 1.1. The table gives that run.
+
+======================== ========= ========= ======== ================== ==========
+Figure                   Nominal   Mean      Sigma    Samples            Limit
+======================== ========= ========= ======== ================== ==========
+gain error, 800 mV (LSB) 0.0005    -0.0034   0.0301   -0.050 to +0.064   sigma 0.04
+gain error, 910 mV (LSB) 0.0004    -0.0040   0.0342   -0.057 to +0.072   sigma 0.04
+worst, 700 to 1000 mV    0.0006                       0.079 (sample 4)   0.75
+gain                     0.6000              0.00013  0.59978 to 0.60028
+======================== ========= ========= ======== ================== ==========
+
+Every row is met. The gain sigma of 0.022 % lies within the standard error of
+a 30-sample sigma (13 %) of the 0.025 % expected, and the means lie within one
+standard error of the nominal.
+
 2. Conversion with a 40 % clock
 ===============================
 

@@ -469,7 +469,7 @@ def print_trimmed(label, record):
 def trips_record(corners, parameters, image, options):
     result = {}
     sigma = offset_sigma(options.offset_samples, options.jobs)
-    print(f"comparator offset sigma = {sigma:.3f} mV ({options.offset_samples} cmp_offset samples, tt, schematic)")
+    print(f"comparator offset sigma = {sigma:.3f} mV ({options.offset_samples} cmp_offset samples, tt, extracted comparator and bias)")
     result["cmp_offset_sigma_mv"] = sigma
     draws = {corner: sample_draws(parameters[corner], options.samples, sigma) for corner in corners}
 

@@ -37,3 +37,23 @@ Seen since
   towards the model's +2 once the pre nodes carried capacitance again, which
   points at the light pre nodes. The model's records and the trip-level
   search have not been made again on this revision.
+
+Resolved
+  On the revision that drew the divider and the mux, with every analog block
+  but the plate drivers extracted and a 140 fF capacitor on each pre node,
+  ``make trip-levels`` put the whole circuit's untrimmed trips 0.22 to
+  0.33 LSB below the transitions, within one search step of the revision
+  before the trim, and ``make trip-sigma`` put the model's nominal trips
+  0.009 to 0.056 LSB above them, inside the 0.05 LSB bracket of the
+  transistor search. The model's search without mismatch found +2, +2 and
+  +2 at tt, ss_cold and ff_hot, where ``make trimmed-trip`` found +2, +2 and
+  +1, so every corner agrees within one code and the pending row is closed.
+  The circuit's trips rose by 0.15 LSB when the loads were segmented and
+  fell by the same amount when the pre nodes took their capacitors, while
+  the model's stayed put, so the light pre nodes were the cause. The path
+  from the pre nodes to the code was not isolated further. Of the two cases
+  listed above, the first is the drawn comparator itself, whose pre nodes
+  carry the capacitance again; the second, the model's block runs with the
+  comparator's dynamic input load, was not run, since the gap it was meant
+  to explain is gone.
+
