@@ -62,7 +62,9 @@ logic: setup
 signoff: cosim layout flow
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
+	    start=$$(date +%s); \
 	    signoff run $$config || exit 1; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # ---------------------------------------------------------------- records outside CI
