@@ -16,8 +16,9 @@ controller runs the conversion, the threshold compare, the debounce and the
 test mode.
 
 Every figure below names the run that made it and its source: the schematic,
-the extracted layouts of the capacitor array (cap_dac), the comparator and
-its bias with the other blocks as schematics, the routed controller, or the
+the extracted layouts of the divider, the mux, the capacitor array (cap_dac),
+the comparator and its bias with the plate drivers, the trim decode and the
+interface cells as schematics of kit cells, the routed controller, or the
 real-number model with block parameters. Unless stated, the three corners are those of the sign-off
 configuration: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C)
 and ff_hot (ff, 1.98 V, 85 C, low R and C). Minimum and maximum are over these
@@ -177,6 +178,14 @@ normal mode. The cycle plan is given below.
 The code is floor(256 x vin / ``vref``), where vin is 0.6 x ``vcell`` on the
 cell channel and ``vpot`` on the potentiometer channel. A cell above 1.5 V
 reads 255, and 0 V reads 0.
+
+The plot below is the normal-mode run of ``make run`` (function bench, tt),
+made before the array was drawn, with the schematic array. The cell steps
+through POR and BOR, Soft_rst is released after two cell codes above 800 mV
+and asserted after two codes below 910 mV once armed, and the potentiometer
+reads code 153 at 0.54 V.
+
+.. image:: function_tt.png
 
 3.2 Reset monitor
 -----------------
@@ -357,7 +366,7 @@ the table.
      - 0.136
      - 0.136
      - LSB
-     - extracted array, comparator and bias, [1]
+     - extracted analog blocks, [1]
    * - DNL, largest magnitude, cell channel
      - 0.13
      - 0.16
@@ -365,21 +374,21 @@ the table.
      - LSB
      - model, [4]
    * - INL after an endpoint fit, largest magnitude
+     - 0.08
      - 0.09
-     - 0.09
-     - 0.12
+     - 0.11
      - LSB
      - model, [4]
    * - Offset, transition into code 1 from 1 LSB
      - -0.09
      - -0.06
-     - -0.03
+     - -0.06
      - LSB
      - model, [4]
    * - Gain error over codes 1 to 255
-     - -0.31
+     - -0.34
      - -0.28
-     - -0.28
+     - -0.25
      - LSB
      - model, [4]
    * - SNDR, 120 Hz, 1.4 V p-p about 0.75 V at the cell pin
@@ -465,19 +474,31 @@ the table.
      - 0.0006
      - 0.0006
      - LSB
-     - schematic, [1]
+     - extracted divider and mux, [1]
    * - Divider gain sigma over 30 seeds, tt
      -
-     - 0.025
+     - 0.022
      -
      - %
-     - schematic, [6]
+     - extracted divider and mux, [6]
    * - Power at 1.8 V, cell at 1.4 V
      -
      - 1.57
      -
      - uW
      - extracted blocks and routed controller, [1]
+   * - Divider area
+     -
+     - 11656
+     -
+     - um2
+     - layout, [1]
+   * - Mux area
+     -
+     - 37.4
+     -
+     - um2
+     - layout, [1]
    * - Array area
      -
      - 6075
@@ -499,38 +520,74 @@ the table.
 
 The runs are the following.
 
-1. ``signoff run`` on ``signoff/ilitrip.toml``, ``signoff/comparator.toml``
-   and ``signoff/cap_dac.toml`` in ``.ci/run`` on a clean clone, each ending
-   in SIGNOFF PASS. The array, the comparator and the bias are extracted from
-   their layouts in every bench.
+1. ``signoff run`` on ``signoff/ilitrip.toml``, ``signoff/comparator.toml``,
+   ``signoff/divider.toml`` and ``signoff/cap_dac.toml`` in ``.ci/run`` on a
+   clean clone, each ending in SIGNOFF PASS. The divider, the mux, the array,
+   the comparator and the bias are extracted from their layouts in every
+   bench.
 2. The model_sndr bench of the same run at each corner: block runs through
    the extracted blocks and the schematics give the model its parameters,
    then 4096 codes.
 3. The model_vs_transistor bench of the same run at each corner.
 4. ``make transfer``: the model at each corner's parameters on a stepped ramp
    of 32 levels per LSB, comparator noise off, so offset, gain and DNL are
-   read to 1/32 LSB. This record was made on the revision before the
-   comparator was drawn and is not yet repeated.
+   read to 1/32 LSB, on the revision that drew the divider and the mux, with
+   every block run on the extracted blocks.
 5. ``signoff run signoff/cap_dac.toml``.
 6. ``make mismatch`` (the mismatch record).
+
+The same CI run printed the figures below without a row of their own. The
+decision times come from ``signoff sim signoff/ilitrip.toml cmp_offset
+--corner tt,ss_cold,ff_hot --samples 0``, one run at each corner without
+mismatch, on the extracted comparator and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Preamplifier gain at the corner's supply (cmp_noise bench)
+     - 13.7
+     - 13.2
+     - 13.8
+   * - DAC step 7 to 8, in LSB of the endpoint fit (dac_steps, extracted)
+     - 1.070
+     - 1.060
+     - 1.083
+   * - DAC step 127 to 128, in LSB of the endpoint fit (dac_steps, extracted)
+     - 1.087
+     - 1.075
+     - 1.102
+   * - Comparator offset without mismatch (cmp_offset)
+     - -0.088 mV
+     - -0.068 mV
+     - -0.068 mV
+   * - Comparator decision time (cmp_offset, no mismatch)
+     - 0.93 ns
+     - 5.3 ns
+     - 0.56 ns
+
+The circuit has no feedback amplifier, and its only bias is fed from a
+resistor, so no stability or start-up run applies.
 
 5. Trip voltages
 ================
 
 A trip lies where the converter steps into the threshold code, so the
-threshold rounding of section 3.2 is part of the trip error. The records of
-this section and of sections 6.3 and 6.4 outside CI were made on the
-revision before the comparator was drawn, with the comparator a schematic of
-200 load segments and no pre-node capacitors, and are not yet repeated on
-the drawn comparator. The table gives
+threshold rounding of section 3.2 is part of the trip error. The table gives
 the trips at POR 800 mV and BOR 910 mV from three sources: the whole circuit
-on transistors with the extracted array and no mismatch (``make
-trip-levels``, a binary search to 0.025 LSB), the model at each corner's block
-parameters, and the model over 200 fixed-seed mismatch samples (``make
-trip-sigma``). The mismatch draws take each unit capacitor's sigma from the
-kit's MIM model (0.11 %), each divider unit's from the kit's res_high_po model
-(0.070 %), and the comparator offset sigma from the 30 cmp_offset samples
-(0.774 mV). The model's noise is off in these searches.
+on transistors with every analog block but the plate drivers extracted and no
+mismatch (``make trip-levels``, a binary search to 0.025 LSB), the model at
+each corner's block parameters, and the model over 200 fixed-seed mismatch
+samples (``make trip-sigma``), all on the revision that drew the divider and
+the mux. The mismatch draws take each unit capacitor's sigma from the kit's
+MIM model (0.11 %), each divider unit's from the kit's res_high_po model
+(0.070 %), and the comparator offset sigma from 30 cmp_offset samples of the
+extracted comparator at tt (0.661 mV). The model's noise is off in these
+searches.
 
 .. list-table::
    :header-rows: 1
@@ -545,61 +602,69 @@ kit's MIM model (0.11 %), each divider unit's from the kit's res_high_po model
      - Model, mean +- 3 sigma (LSB)
    * - tt
      - POR
-     - 802.29
-     - +0.39
+     - 801.42
+     - +0.24
      - 801.54
      - +0.26
-     - +0.28 +- 0.72, 1.01 at worst
+     - +0.27 +- 0.62, 0.89 at worst
    * - tt
      - BOR
-     - 907.47
-     - -0.43
-     - 906.83
-     - -0.54
-     - -0.52 +- 0.72, 1.24 at worst
+     - 906.59
+     - -0.58
+     - 906.74
+     - -0.56
+     - -0.54 +- 0.62, 1.15 at worst
    * - ss_cold
      - POR
-     - 802.00
-     - +0.34
-     - 801.73
-     - +0.30
-     - +0.31 +- 0.72, 1.03 at worst
+     - 801.42
+     - +0.24
+     - 801.64
+     - +0.28
+     - +0.30 +- 0.62, 0.91 at worst
    * - ss_cold
      - BOR
-     - 907.47
-     - -0.43
-     - 907.01
-     - -0.51
-     - -0.49 +- 0.72, 1.21 at worst
+     - 906.59
+     - -0.58
+     - 906.92
+     - -0.53
+     - -0.51 +- 0.62, 1.12 at worst
    * - ff_hot
      - POR
-     - 802.29
-     - +0.39
-     - 801.36
-     - +0.23
-     - +0.25 +- 0.73, 0.98 at worst
+     - 801.12
+     - +0.19
+     - 801.18
+     - +0.20
+     - +0.22 +- 0.62, 0.84 at worst
    * - ff_hot
      - BOR
-     - 907.47
-     - -0.43
-     - 906.65
-     - -0.57
-     - -0.56 +- 0.73, 1.29 at worst
+     - 906.30
+     - -0.63
+     - 906.46
+     - -0.60
+     - -0.59 +- 0.62, 1.21 at worst
 
-These are untrimmed (trim code 0). The model's nominal trips lie 0.27 to
-0.93 mV (0.05 to 0.16 LSB) below the transistor search, most at ff_hot and
-least at ss_cold. Before the preamplifier loads were segmented for the trim
-the two agreed within 0.33 mV; the cause of the new gap is not yet found
-(``signoff/pending``). The 3-sigma figures are the model's alone, since the
-transistor search has no mismatch. The worst trip error at 3 sigma is
-1.29 LSB at ff_hot, against the specification's 3 LSB before trim.
+These are untrimmed (trim code 0). The model's nominal trips lie 0.05 to
+0.33 mV (0.009 to 0.056 LSB) above the transistor search, whose own bracket
+is 0.05 LSB wide, so the two agree within the search's resolution at every
+corner. The 3-sigma figures are the model's alone, since the transistor
+search has no mismatch. The worst trip error at 3 sigma is 1.21 LSB at BOR
+and ff_hot, against the specification's 3 LSB before trim.
 
-The transistor trips lie 0.075 to 0.125 LSB below the ideal transitions at
-every corner. The model places its trips 0.17 to 0.27 LSB below them; at code 137 and tt its parameters give the parts: the
-bit weights of the extracted array stand 0.04 % short of binary (-0.08 LSB),
-the potentiometer's 4.5 uA through the 100 Ohm source of ``vref`` drops it by
-0.45 mV (-0.07 LSB), and the top node holds -0.29 mV after its switch opens
-(-0.09 LSB). The offset trim of section 6 removes what is left at each die.
+The transistor trips lie 0.22 to 0.33 LSB below the ideal transitions, the
+model's 0.20 to 0.30 LSB. At code 137 and tt the model's parameters give the
+parts: the bit weights of the extracted array stand 0.04 % short of binary
+(-0.08 LSB), the potentiometer's 4.5 uA through the 100 Ohm source of
+``vref`` drops it by 0.45 mV (-0.07 LSB), and the top node holds -0.29 mV
+after its switch opens (-0.09 LSB). The offset trim of section 6 removes what
+is left at each die.
+
+On the revision that added the offset trim, whose schematic comparator had
+segmented loads and no pre-node capacitors, the whole circuit's trips lay
+0.15 LSB higher (0.075 to 0.125 LSB below the transitions) while the model's
+did not move, which opened a gap of 0.05 to 0.16 LSB between the two. With a
+capacitor on each pre node the circuit's trips are back within one search
+step of those before the trim, and the gap is gone (the trip-level record and
+the failure note on the model's trim code).
 
 .. image:: trip_error.png
 
@@ -711,12 +776,13 @@ to 0.07 LSB.
 6.3 Trimmed trip
 ----------------
 
-The trimmed_trip bench runs the search of 6.2 on the whole circuit (extracted
-array, comparator and bias, other blocks schematic), with one code per probe,
+The trimmed_trip bench runs the search of 6.2 on the whole circuit (every
+analog block but the plate drivers extracted), with one code per probe,
 since a transient has no noise. It then holds the cell 0.25 LSB below and
 above the transitions into the POR code 137 (802.73 mV) and the BOR code 155
-(908.20 mV) with the code found. Run [1]. On the earlier schematic
-comparator the codes found were +1, 0 and 0.
+(908.20 mV) with the code found. Run [1]; ``make trimmed-trip`` on the same
+revision found the same codes. On the earlier schematic comparator without
+pre-node capacitors the codes found were +1, 0 and 0.
 
 .. list-table::
    :header-rows: 1
@@ -740,13 +806,11 @@ comparator the codes found were +1, 0 and 0.
      - 0
 
 Over mismatch, ``make trim-mismatch`` ran the same search on 10 fixed-seed
-mismatch samples at tt (extracted array, other blocks schematic, the kit's
-mismatch models in every device), with the trip-level search (to 0.025 LSB)
-before and after trim on each sample. Errors are in LSB from the ideal
-transitions into codes 137 (POR) and 155 (BOR), so the threshold rounding is
-left out. The trim probes of this record read the third code after the
-change of trim, one conversion later than the bench now does; with no noise
-the code read is the same.
+mismatch samples at tt (every analog block but the plate drivers extracted,
+the kit's mismatch models in every device), with the trip-level search (to
+0.025 LSB) before and after trim on each sample, on the revision that drew
+the divider and the mux. Errors are in LSB from the ideal transitions into
+codes 137 (POR) and 155 (BOR), so the threshold rounding is left out.
 
 .. list-table::
    :header-rows: 1
@@ -760,78 +824,114 @@ the code read is the same.
      - Trimmed BOR
    * - 1
      - -1
+     - +0.175
+     - +0.125
      - +0.025
-     - +0.025
-     - -0.125
-     - -0.125
+     - -0.025
    * - 2
-     - -3
-     - +0.375
-     - +0.375
-     - -0.025
-     - -0.025
+     - +2
+     - -0.375
+     - -0.375
+     - -0.075
+     - -0.125
    * - 3
-     - 0
-     - -0.075
-     - -0.075
+     - +2
+     - -0.325
+     - -0.325
      - -0.075
      - -0.075
    * - 4
-     - +1
+     - +5
+     - -0.725
+     - -0.775
+     - -0.075
      - -0.125
-     - -0.125
-     - +0.025
-     - -0.025
    * - 5
-     - +1
-     - -0.225
-     - -0.225
-     - -0.075
-     - -0.075
+     - -2
+     - +0.175
+     - +0.175
+     - -0.10 to +0.10
+     - -0.10 to -0.086
    * - 6
-     - +1
-     - -0.175
-     - -0.225
+     - +3
+     - -0.475
+     - -0.525
      - -0.075
-     - -0.075
+     - -0.125
    * - 7
-     - -4
-     - +0.425
-     - +0.425
-     - -0.125
-     - -0.125
-   * - 8
-     - -1
-     - +0.075
-     - +0.025
+     - +3
+     - -0.425
+     - -0.475
      - -0.025
+     - -0.075
+   * - 8
+     - 0
+     - -0.075
+     - -0.125
+     - -0.075
      - -0.125
    * - 9
-     - -1
-     - +0.075
-     - +0.025
+     - -2
+     - +0.225
+     - +0.175
+     - -0.025
+     - -0.075
+   * - 10
+     - +1
+     - -0.225
+     - -0.225
      - -0.075
      - -0.125
-   * - 10
-     - 0
-     - +0.025
-     - -0.025
-     - +0.025
-     - -0.025
 
-No sample was rejected and no check level read a wrong code. The worst
-error falls from 0.425 LSB untrimmed to 0.125 LSB trimmed, within the goal of
-0.25 LSB for every sample. A trimmed trip lies up to one step below its
-transition, since the search keeps the highest code that still reads 155.
+The run of sample 5 stopped in its trimmed search, where the cell at
+907.617 mV read 155 in the first conversion after a step up from 802.148 mV
+and 154 in the next, and the record requires the two to agree. Its trimmed
+figures come from runs outside the record on the same sample's netlist and
+seed: held through four conversions, the cell read 154 at 907.617 mV and
+155 at 907.7 mV, and the POR bracket of the stopped search (802.148 mV read
+136, 803.320 mV read 137) gives the POR figure. The failure note on the
+first conversion after a step gives the runs. No sample was rejected and no
+check level read a wrong code. The worst error falls from 0.775 LSB
+untrimmed to 0.125 LSB trimmed, within the goal of 0.25 LSB for every
+sample. A trimmed trip lies up to one step below its transition, since the
+search keeps the highest code that still reads 155.
 
 Over temperature, ``make trim-drift`` found the code at tt and 27 C on the
-whole circuit without mismatch (code 0) and ran the trip-level search with
-that code at tt, -20 C and 85 C (``runs/trim_drift.toml``). The POR trip lies
--0.125, -0.075 and -0.075 LSB from its transition at -20, 27 and 85 C, and the
-BOR trip -0.125 LSB at all three, so the trimmed trip moves by at most
-0.050 LSB, against a goal of 0.2 LSB. At code 0 no segment is inserted, so
-this run does not see the step's temperature dependence; the model's samples
-below carry it.
+whole circuit without mismatch (code +2) and ran the trip-level search with
+that code at tt, -20 C and 85 C (``runs/trim_drift.toml``), on the revision
+that drew the divider and the mux, with every analog block but the plate
+drivers extracted. The table gives the trips from the transitions into 137
+and 155 in LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Temperature
+     - Untrimmed POR
+     - Untrimmed BOR
+     - Trimmed POR
+     - Trimmed BOR
+   * - -20 C
+     - -0.275
+     - -0.275
+     - -0.025
+     - -0.075
+   * - 27 C
+     - -0.225
+     - -0.275
+     - +0.025
+     - -0.025
+   * - 85 C
+     - -0.275
+     - -0.275
+     - +0.025
+     - +0.025
+
+The trimmed trip moves by at most 0.050 LSB from its place at 27 C, against a
+goal of 0.2 LSB. Code +2 inserts two segments, so this run carries the
+step's temperature dependence, which the earlier run at code 0 could not
+show. The model's samples below carry it over the whole code range.
 
 6.4 Trimmed trip over mismatch, from the model
 ----------------------------------------------
@@ -840,16 +940,17 @@ below carry it.
 on and the majority of five codes at the last two probes, to each of 200
 fixed-seed mismatch samples of the model at each corner's block parameters
 (capacitor and divider sigmas from the kit's models, comparator offset sigma
-0.774 mV from 30 cmp_offset samples at tt), and then searches the trips
-with the noise off. The trim step of each code is the trim_step block run at
-the same corner. The record was made when the model_sndr bench itself made
-the trim_step run; ``make trip-sigma`` now takes the same block runs from the
-``model_records`` bench of ``runs/model_records.toml``, and the CI benches of
-the model run at code 0 without them. Over temperature, each sample's code found at tt and 27 C is
-applied at -20 and 85 C with that corner's block parameters, with the
-comparator's mismatch offset held constant. The table gives the trimmed
-error as mean and 3 sigma in LSB, from the ideal transition (rounding left
-out) and from the programmed 800 and 910 mV (rounding included).
+0.661 mV from 30 cmp_offset samples of the extracted comparator at tt), and
+then searches the trips with the noise off. The trim step of each code is
+the trim_step block run at the same corner, made by the ``model_records``
+bench of ``runs/model_records.toml``; the CI benches of the model run at
+code 0 without it. Over temperature, each sample's code found at tt and
+27 C is applied at -20 and 85 C with that corner's block parameters, with
+the comparator's mismatch offset held constant. The record was made on the
+revision that drew the divider and the mux, with every block run on the
+extracted blocks. The table gives the trimmed error as mean and 3 sigma in
+LSB, from the ideal transition (rounding left out) and from the programmed
+800 and 910 mV (rounding included).
 
 .. list-table::
    :header-rows: 1
@@ -862,57 +963,58 @@ out) and from the programmed 800 and 910 mV (rounding included).
      - From the programmed level, at 3 sigma
    * - ss_cold
      - POR
-     - -0.019
-     - 0.154
-     - 0.583
+     - -0.020
+     - 0.133
+     - 0.561
    * - ss_cold
      - BOR
-     - -0.047
-     - 0.177
-     - 0.484
+     - -0.049
+     - 0.150
+     - 0.457
    * - tt
      - POR
-     - -0.027
-     - 0.180
-     - 0.592
+     - -0.029
+     - 0.154
+     - 0.563
    * - tt
      - BOR
-     - -0.059
-     - 0.205
-     - 0.512
+     - -0.061
+     - 0.181
+     - 0.488
    * - ff_hot
      - POR
      - -0.036
-     - 0.195
-     - 0.589
+     - 0.183
+     - 0.577
    * - ff_hot
      - BOR
-     - -0.072
-     - 0.233
-     - 0.539
+     - -0.070
+     - 0.213
+     - 0.519
    * - tt, -20 C
      - BOR
-     - -0.089
-     - 0.253
-     - 0.560
+     - -0.096
+     - 0.231
+     - 0.538
    * - tt, 85 C
      - POR
-     - +0.006
-     - 0.220
-     - 0.687
+     - +0.001
+     - 0.180
+     - 0.647
 
 The 3-sigma figure is the mean's size plus three sigmas. Without the rounding
-the worst is 0.233 LSB at ff_hot (goal 0.25 LSB), and 0.253 LSB over
-temperature, at -20 C (goal 0.4 LSB). With the rounding it is 0.592 LSB at
-the corners and 0.687 LSB over temperature, against 1.29 LSB for the same
+the worst is 0.213 LSB at ff_hot (goal 0.25 LSB), and 0.231 LSB over
+temperature, at -20 C (goal 0.4 LSB). With the rounding it is 0.577 LSB at
+the corners and 0.647 LSB over temperature, against 1.21 LSB for the same
 samples untrimmed (BOR, ff_hot) and the specification's 3 LSB. The searches
-found codes -6 to +8 and rejected no sample.
+found codes -5 to +7 and rejected no sample.
 
 Without mismatch the model's search finds code +2 at each corner, where the
-trimmed_trip bench finds 0, +1 and 0 at tt, ss_cold and ff_hot: the model's
-untrimmed trips lie 0.05 to 0.16 LSB below the whole circuit's since the
-preamplifier loads were segmented, and the cause is not yet found. This is listed in
-``signoff/pending``.
+trimmed_trip bench finds +2, +2 and +1 at tt, ss_cold and ff_hot, so the two
+agree within one code at every corner. On the revision that added the trim,
+with a schematic comparator whose pre nodes carried no capacitor, the model
+found +2 where the circuit found 0, +1 and 0 (section 5 and the failure note
+on the model's trim code).
 
 7. Converter curves
 ===================
@@ -949,10 +1051,10 @@ power bench of run [1].
      - Source
    * - ``vdd``: bias, comparator, drivers and interface cells
      - 0.817
-     - extracted array, other blocks schematic
+     - extracted analog blocks, kit cells schematic
    * - ``vcell``: divider
      - 0.653
-     - schematic
+     - extracted divider
    * - ``vref`` and ``vcm``: array charge
      - 0.001
      - extracted array
@@ -969,6 +1071,12 @@ power bench of run [1].
 
 The potentiometer's own 4.5 uA from ``vref`` is the board's and is not
 counted.
+
+The controller's part comes from OpenSTA's ``report_power`` on the routed
+netlist, with the switching activity of an Icarus gate-level run of the same
+two conversions around the model, made by ``make flow`` before ``signoff
+run``. The power bench adds it to the analog part, since the co-simulated
+controller draws no supply current in ngspice.
 
 9. Controller
 =============
@@ -1003,13 +1111,14 @@ fast). The setup slack is large because the 15 kHz clock gives each phase
 10. Layout
 ==========
 
-The capacitor array, the comparator and its bias are drawn, each by a short
-gdstk script in ``layout/`` that places devices made by Magic's generator and
-draws only the wires, vias and labels between them. Each passes DRC in Magic
-and KLayout and LVS in netgen, and its extraction (capacitance only)
-replaces the schematic in every bench. The areas below are the ``area_um2``
-figures of run [5] and of ``signoff run signoff/comparator.toml`` in the same
-CI run.
+The divider, the mux, the capacitor array, the comparator and its bias are
+drawn, each by a short gdstk script in ``layout/`` that places devices made
+by Magic's generator and draws only the wires, vias and labels between them.
+Each passes DRC in Magic and KLayout and LVS in netgen, and its extraction
+(capacitance only) replaces the schematic in every bench. The plate drivers,
+the trim decode and the interface cells stay schematics of kit cells. The
+areas below are the ``area_um2`` figures of ``signoff run`` on each block's
+configuration in run [1].
 
 .. list-table::
    :header-rows: 1
@@ -1018,6 +1127,14 @@ CI run.
    * - Block
      - Area (um2)
      - Drawn as
+   * - divider
+     - 11656
+     - 20 segments of 318.25 um and two ``vss`` dummies in one interdigitated
+       row, four decoupling nfets in a column beside it
+   * - input_mux
+     - 37.4
+     - two transmission gates mirrored about the output, select inverter on
+       the centre line
    * - cap_dac
      - 6075
      - MSB-side units in a common-centroid grid inside a ring of
@@ -1033,8 +1150,43 @@ CI run.
      - 21 reference columns in the loads' orientation, with the switch, the
        diode, the clamp and the enable inverter below them
 
-The array's extraction puts 3.27 fF from the lsb node to fixed nodes and
-0.0003 fF to the top node beyond the units' own plate-edge coupling.
+The divider's 22 columns are drawn by the generator in one call, 1.17 um
+apart inside one guard ring that taps the substrate. From the left the
+columns are ``x b a b a b b a b a b b a b a b b a b a b x``, where ``a`` is
+a segment above the tap, ``b`` one below it and ``x`` a dummy with both ends
+on ``vss``. The order is mirror-symmetric, so both runs have their centroid
+at the middle of the row. Each run starts beside the middle, runs out to one
+edge, jumps to the far edge and comes back in, so both ends of every run lie
+near the middle and the dummies sit beside segments inside a run. The series
+joins alternate between the two ends of the columns, as met2 straps beyond
+the heads. The four decoupling nfets stand in a column to the right, and
+``tap`` runs down a met2 spine over their gate contacts. The extraction puts
+38.5 fF on ``tap``, 37.0 fF of it to ``vss``, beside the nfets' 5 pF. netgen
+merges each run, so one segment too many is 12.5 % of the run above the tap
+and 8.3 % of the run below. In a scratch copy of the script, outside CI, a
+dummy joined at the end of either run failed LVS (2546 against 2864.2 um
+above, 3819 against 4137.2 um below).
+
+.. image:: divider_layout.png
+
+Each channel of the mux is one column of a pfet above an nfet, and the two
+columns are mirror images about the centre line, on which ``vin`` joins their
+inner strips. The select inverter and its tap cell sit upside down on the
+centre line above the pfets and share their n-well. ``sel`` and ``sel_b``
+cross on met3 above the inverter, and each carries a short stub over its own
+half, so that both put the same met3 above the channels. The extraction puts
+0.69 fF from ``vin`` to fixed nodes, 0.477 fF from ``vin`` to each of
+``in0`` and ``in1``, and 0.082 and 0.083 fF to ``sel`` and ``sel_b``.
+
+.. image:: input_mux_layout.png
+
+The array's extraction puts 3.27 fF from the lsb node to fixed nodes, against
+a budget of 12 fF, and 1.96 fF from lsb to the top node. Of the latter,
+1.96 fF is the plate-edge coupling that every LSB-side unit carries to its
+own bottom plate in equal measure, so it scales all LSB-side weights alike.
+What remains beyond it, 0.0003 fF against a budget of 1 fF, is the coupling
+that moves the boundary steps. The dac_steps bench prints all three figures
+(``lsb_fixed_ff``, ``lsb_top_total_ff``, ``lsb_top_ff``).
 
 .. image:: cap_dac_layout.png
 
@@ -1048,11 +1200,66 @@ side one device of 12.5 um by 2 um. The pre nodes rise from the array on
 metal 3 and reach the pair and the latch on metal 4, clear of the strobe,
 which stays in the top rows. The latch nodes cross over each other between
 two strobe lines at equal distances, so the strobe couples 0.446 fF into
-each. The extraction puts about 20 fF of wiring on each pre node beside its
-MIM capacitor. Every port and every net that a bench probes (``pre_p``,
-``pre_n``, ``group3_p`` to ``group0_n``, ``set``, ``reset``) is labelled on
-metal in the top cell.
+each, where one line above them alone gave a 0.37 mV offset
+(``doc/failures/comparator-strobe-coupling.rst``). The extraction puts about
+20 fF of wiring on each pre node beside its MIM capacitor. Every port and
+every net that a bench probes (``pre_p``, ``pre_n``, ``group3_p`` to
+``group0_n``, ``set``, ``reset``) is labelled on metal in the top cell. Over
+200 fixed-seed samples at tt (``make offset-compare``, outside CI, on the
+revision that drew the comparator) the extracted comparator's offset sigma
+is 0.746 mV against the schematic's 0.832 mV, 10.4 % lower, within the 15 %
+goal.
 
 .. image:: comparator_layout.png
 
 .. image:: bias_layout.png
+
+11. Sign-off
+============
+
+``.ci/run`` builds everything from source on a clean clone with an empty
+HOME and runs ``make test``: pytest, the controller's testbench, and
+``signoff run`` on each configuration in ``signoff/``. Each configuration
+ended in SIGNOFF PASS in run [1], with the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Configuration
+     - Checks
+     - Planted fault, caught by
+   * - ``cap_dac.toml``
+     - DRC clean in Magic and KLayout, LVS matched by netgen, the boundary
+       step row at every corner on the extracted array
+     - ``bottom_plate``, a bit-7 unit joined to the bit-6 plate in the
+       layout: LVS
+   * - ``comparator.toml``
+     - DRC clean for the comparator and the bias, LVS matched
+       (@@CMPLVS@@), the offset row on 30 samples of the extracted pair
+       (@@CMPSIGMA@@ at tt)
+     - ``comparator_load_unit``, a dummy unit joined in series at the
+       ``pre_p`` end of its load, in the layout alone: LVS (2997 um in the
+       schematic against 3296.7 um in the layout)
+   * - ``divider.toml``
+     - DRC clean for the divider and the mux, LVS matched (@@DIVLVS@@), the
+       divider_gain row at every corner on the extracted divider and mux
+     - ``divider_ratio``, four units below the tap in the layout script and
+       the schematic alike: divider_gain (@@DIVFAULT@@)
+   * - ``ilitrip.toml``
+     - every row of the results table but the two above, at every corner,
+       on the extracted blocks
+     - ``msb_swap``, bits 7 and 6 exchange their unit counts in the layout
+       and the schematic alike: model_sndr (@@MSBFAULT@@);
+       ``debounce_early``, the debounce confirms one code early:
+       logic_bench (@@DEBFAULT@@); ``trim_sign``, the decode drives each
+       magnitude bit to the other side's load: trim_step_min (@@TRIMFAULT@@,
+       read at the extracted comparator's ports)
+
+@@CITIME@@
+
+The records outside CI are listed in the README's commands section and kept
+in ``doc/``: the trip levels, the crossing corners, the mismatch and
+clock-duty runs, the kick records and the whole-circuit fault run. At the
+crossing corners every block met its row, the closest being hold droop at
+0.066 LSB and preamplifier gain at 10.78, both at ff, 85 C and 1.62 V.

@@ -118,7 +118,10 @@ The table lists every finding with the test or run that covers it.
      - Units of w = 0.69 um (gain sigma 0.026 %).
      - A 30-seed run of the divider ratio, outside CI, by ``make mismatch``:
        gain sigma 0.025 %, 0.039 LSB sigma of gain error at 910 mV, worst
-       sample 0.091 LSB. The mismatch and clock-duty record gives the run.
+       sample 0.091 LSB, on the schematic. On the drawn divider and mux,
+       extracted, the same run gave a gain sigma of 0.022 %, 0.034 LSB at
+       910 mV and a worst sample of 0.079 LSB. The mismatch and clock-duty
+       record gives both runs.
    * - S1
      - serious
      - POR 800 mV, BOR 910 mV, N = 4, cell at 890 mV, released and not armed.
@@ -442,10 +445,15 @@ The table lists every finding with the test or run that covers it.
      - A saturated search is flagged (trimmed_trip_range row) and the die
        rejected; the droop is stated in the datasheet's trim section. The
        wires move to ``afe.spice`` when the divider and mux are drawn.
-     - trimmed_trip_range in CI; the datasheet's trim section. The drawn
-       comparator and bias carry no wire loads of their own, and the wires
-       between blocks stand in ``afe.spice``. The divider and mux keep
-       theirs until they are drawn.
+     - trimmed_trip_range in CI; the datasheet's trim section. Closed with
+       the drawn divider and mux: no drawn block carries a wire load of its
+       own, and the wires between blocks stand in ``afe.spice``, those on
+       ``tap`` and ``vin`` at 3 fF each, sized from the drawn blocks (the
+       4.3 by 8.7 um mux between the divider's tap spine and the array's
+       ``vin`` pins). ``signoff/ilitrip.toml`` lists the layouts of the
+       divider, the mux, the array, the comparator and the bias, so every
+       bench of the CI run @@CIRUN@@ simulates every analog block but the
+       plate drivers as its extraction.
    * - R28
      - serious
      - The segmented loads left the pre nodes with little more than the
@@ -502,14 +510,22 @@ The table lists every finding with the test or run that covers it.
        layout draws no such segment near that run.
      - ``fault.comparator_load_unit`` (one dummy joined at the ``pre_p`` end
        of its load, in the layout alone) caught by LVS in CI: 2997 um in
-       the schematic against 3296.7 um in the layout.
+       the schematic against 3296.7 um in the layout. The divider's
+       runs between taps hold 8 and 12 segments of 318.25 um, so one too
+       many is 12.5 % and 8.3 %; a scratch copy of ``layout/divider.py``
+       with a dummy joined at the end of either run failed LVS (2546
+       against 2864.2 um, 3819 against 4137.2 um), outside CI.
    * - R33
      - minor
      - A fault aimed at LVS that patches the layout and the schematic alike
        still matches.
      - LVS faults patch the layout script alone.
      - ``fault.comparator_load_unit`` patches ``layout/comparator.py`` only,
-       and LVS refuses it in CI.
+       and LVS refuses it in CI. ``fault.divider_ratio`` is aimed at the
+       divider_gain row, not at LVS, so it patches ``layout/divider.py`` and
+       ``spice/divider.spice`` alike and rebuilds the layout; LVS matches
+       and the extracted gain moves, caught in CI by divider_gain in
+       ``signoff/divider.toml``.
    * - R34
      - minor
      - A kick bench that probes device terminals fails on the extracted

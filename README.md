@@ -46,19 +46,20 @@ The datasheet is `doc/datasheet.rst`.
 
 Every figure in the first table comes from one run of `.ci/run` on a clean
 clone of this revision, in which `signoff run` on `signoff/cap_dac.toml`,
-`signoff/comparator.toml` and `signoff/ilitrip.toml` simulated the three
-locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and
-ff_hot (1.98 V, 85 C, low R and C). In every bench the array, the comparator
-and the bias are their drawn layouts, extracted by Magic (capacitance only),
-and every other block is its schematic with junction areas. signoff labels
-such a mixed run "met on the schematic". The model's rows run the model with
-parameters from block runs at the same corner (the extracted array, the
-extracted comparator and bias, the divider and `vref`), and the logic rows
-run the controller's RTL and its routed netlist.
+`signoff/comparator.toml`, `signoff/divider.toml` and `signoff/ilitrip.toml`
+simulated the three locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Each of the four
+ended in SIGNOFF PASS. In every bench the divider, the mux, the array, the
+comparator and the bias are their drawn layouts, extracted by Magic
+(capacitance only), and the plate drivers, the trim decode and the interface
+cells are schematics of kit cells with junction areas. signoff labels such a
+mixed run "met on the schematic". The model's rows run the model with
+parameters from block runs at the same corner, on the same extractions, and
+the logic rows run the controller's RTL and its routed netlist.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical, normal-mode errors | 0 | 0 | tt | extracted array, comparator and bias, other blocks schematic |
+| function_typical, normal-mode errors | 0 | 0 | tt | extracted analog blocks, drivers and decode schematic |
 | function_corners, normal-mode errors | 0 | 0 at every corner | | as function_typical |
 | trip_3lsb, test-mode trip errors at POR and BOR +-3 LSB | 0 | 0 at every corner | | as function_typical |
 | dc_code_error, eight DC levels (see the note below) | at most 2 LSB | 0.136 LSB | tt and ss_cold | as function_typical |
@@ -73,7 +74,7 @@ run the controller's RTL and its routed netlist.
 | logic_reset, outputs unknown after reset | 0 | 0 | | RTL in Icarus |
 | logic_route, routing and antenna violations | 0 | 0 | | routed controller, stock OpenROAD flow |
 | logic_slack, setup and hold at slow and fast corners, 5 % derate | at least 0 ns | 0.194 ns (hold, fast corner) | | routed controller with extracted RC |
-| divider_gain (the project's own row) | at most 0.75 LSB | 0.0006 LSB | ff_hot | schematic |
+| divider_gain (the project's own row) | at most 0.75 LSB | 0.0006 LSB | ff_hot | extracted divider and mux (`signoff/divider.toml`) |
 | hold_droop (the project's own row), code 127 held for one conversion | at most 0.1 LSB | 0.063 LSB | ff_hot | extracted array, drivers schematic |
 | hold_droop_low_supply (the project's own row), ff, 85 C, 1.62 V | at most 0.1 LSB | 0.066 LSB | | as hold_droop |
 | preamp_gain (the project's own row), 1.62 and 1.98 V at each corner | at least 10 | 10.78 | ff_hot at 1.62 V | extracted comparator and bias |
@@ -94,165 +95,64 @@ Its potentiometer part (0.04 to 0.14 LSB) is the droop of `vref` under the
 potentiometer's 4.5 uA, which moves the input. The converter's accuracy below
 one LSB is measured by the trip-level search below.
 
-The trip voltages come from one run of `make trip-levels` outside CI on the
-revision before the comparator was drawn (extracted array, the comparator a
-schematic with 200 load segments and no pre-node capacitors), without
-mismatch and with the trim at code 0. They are not yet repeated on the drawn
-comparator. The error is from the programmed 800 and
-910 mV, with the rounding to the threshold codes 137 and 155 included (+0.47
-and -0.31 LSB), and the goal is 1.5 LSB at the worst corner.
+The trip voltages below come from one run of `make trip-levels` outside CI
+on this revision, with the same extracted blocks, without mismatch and with
+the trim at code 0. The error is from the programmed 800 and 910 mV, with
+the rounding to the threshold codes 137 and 155 included (+0.47 and
+-0.31 LSB), and the goal is 1.5 LSB at the worst corner. The model's columns
+are its nominal trips at each corner's block parameters (`make trip-sigma`),
+and the codes are those that the tester's search finds without mismatch, on
+the whole circuit (`make trimmed-trip`) and on the model.
 
-| Corner | POR trip | POR error | BOR trip | BOR error |
-|---|---|---|---|---|
-| tt | 802.29 mV | +0.39 LSB | 907.47 mV | -0.43 LSB |
-| ss_cold | 802.00 mV | +0.34 LSB | 907.47 mV | -0.43 LSB |
-| ff_hot | 802.29 mV | +0.39 LSB | 907.47 mV | -0.43 LSB |
+| Corner | POR trip | POR error | BOR trip | BOR error | Model POR | Model BOR | Code, circuit | Code, model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB | 801.54 mV | 906.74 mV | +2 | +2 |
+| ss_cold | 801.42 mV | +0.24 LSB | 906.59 mV | -0.58 LSB | 801.64 mV | 906.92 mV | +2 | +2 |
+| ff_hot | 801.12 mV | +0.19 LSB | 906.30 mV | -0.63 LSB | 801.18 mV | 906.46 mV | +1 | +2 |
 
-The model's nominal trips (`make trip-sigma` on the same earlier revision,
-each corner's block parameters) lie 0.27 to 0.93 mV (0.05 to 0.16 LSB) below these; before the preamplifier
-loads were segmented for the trim they agreed within 0.33 mV, and the cause of
-the gap is open in `signoff/pending`. Over 200 fixed-seed mismatch samples of
-the model (capacitor and divider sigmas from the kit's models, comparator
-offset sigma 0.774 mV from the cmp_offset samples) the worst untrimmed trip
-error at 3 sigma is 1.29 LSB, at BOR and ff_hot, against the specification's
-3 LSB. The datasheet gives the table and plot, and the model's transfer curve
-(DNL at most 0.16 LSB, INL at most 0.12 LSB, no missing code, `make
-transfer`).
+With the code found at tt and 27 C (+2), the trimmed trips move by at most
+0.050 LSB at -20 and 85 C (`make trim-drift`). Over ten fixed-seed mismatch
+samples of the whole circuit at tt (`make trim-mismatch`), the worst trip
+error from the transitions falls from 0.775 LSB untrimmed to 0.125 LSB
+trimmed, against a goal of 0.25 LSB. One sample's search stopped at its
+check that two conversions at a level agree, and its trimmed trips were
+found outside the record (datasheet, section 6.3). Over 200 mismatch samples
+of the model at each corner, the worst trip error from the programmed levels
+at 3 sigma is 1.21 LSB untrimmed and 0.577 LSB trimmed (0.647 LSB over
+temperature), against the specification's 3 LSB.
 
-### Offset trim
+The drawn blocks take the areas below, from the `area_um2` figures of the
+same CI run. The datasheet's layout section describes each drawing, and
+`make layout-png` draws the pictures.
 
-The trim moves the comparator's trip by 0.277 to 0.457 mV a step (0.083 to
-0.138 LSB at the cell pin) with a range of at least 4.48 mV each way, and
-the tester's search on the whole circuit without mismatch found codes +2, +2
-and +1 at tt, ss_cold and ff_hot, with no wrong code at 0.25 LSB either side
-of the transitions into 137 and 155 (trimmed_trip rows of the CI run above,
-extracted comparator). On the earlier schematic comparator the same search
-found 0, +1 and 0. The records outside CI below were made on that earlier
-revision and are not yet repeated on the drawn comparator:
+The divider takes 11656 um2 (35.3 by 330.1 um): its five units stand as
+twenty segments of 318.25 um in one interdigitated row between two `vss`
+dummies, with the eight segments above the tap and the twelve below sharing
+the row's centre, and its four decoupling nfets in a column beside the row.
 
-| Record | Source | Untrimmed | Trimmed | Goal |
-|---|---|---|---|---|
-| `make trim-mismatch`, 10 fixed-seed samples at tt, worst of POR and BOR from the transitions | whole circuit, extracted array, other blocks schematic | 0.425 LSB | 0.125 LSB, codes -4 to +1, none rejected | 0.25 LSB |
-| `make trim-drift`, code found at tt and 27 C (0) applied at -20 and 85 C | as above | | moves by at most 0.050 LSB | 0.2 LSB |
-| `make trip-sigma`, 200 samples a corner, tester's search with noise, from the transitions at 3 sigma | model | 1.29 LSB with the rounding | 0.233 LSB (ff_hot, BOR) | 0.25 LSB |
-| the same, tt code applied at -20 and 85 C | model | | 0.253 LSB (-20 C, BOR) | 0.4 LSB |
-| the same, from the programmed levels (rounding included) at 3 sigma | model | 1.29 LSB | 0.592 LSB at the corners, 0.687 LSB over temperature | 3 LSB (specification) |
+![divider layout](doc/divider_layout.png)
 
-Without mismatch the model's search on the earlier revision found code +2 at
-every corner, two steps above that revision's circuit at tt and ff_hot, which
-follows from the 0.11 to 0.16 LSB gap above; it is listed in
-`signoff/pending` until the model's records are made again on the drawn
-chain.
+The mux takes 37.4 um2 (4.3 by 8.7 um): its two transmission gates are
+mirror images about the output, with the select inverter on the centre line.
 
-The same CI run printed the figures below without a row of their own. The
-decision times come from `signoff sim signoff/ilitrip.toml cmp_offset
---corner tt,ss_cold,ff_hot --samples 0`, one run at each corner without
-mismatch, on the extracted comparator and bias of this revision.
+![input_mux layout](doc/input_mux_layout.png)
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| preamplifier gain at the corner's supply (cmp_noise bench) | 13.7 | 13.2 | 13.8 |
-| DAC step 7 to 8, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.070 | 1.060 | 1.083 |
-| DAC step 127 to 128, in LSB of the endpoint fit (dac_steps bench, extracted) | 1.087 | 1.075 | 1.102 |
-| comparator offset without mismatch (cmp_offset deck) | -0.088 mV | -0.068 mV | -0.068 mV |
-| comparator decision time (cmp_offset deck, no mismatch) | 0.93 ns | 5.3 ns | 0.56 ns |
-
-In the same run `signoff run signoff/cap_dac.toml` ended in SIGNOFF PASS:
-DRC clean in Magic and KLayout, LVS matched by netgen, the boundary-step row
-met at every corner, and the planted fault `bottom_plate` (a bit-7 unit joined
-to the bit-6 plate) caught by LVS. `signoff run signoff/comparator.toml`
-ended in SIGNOFF PASS: DRC clean in Magic and KLayout for the comparator and
-the bias, LVS matched (93 devices and 15 ports, 26 devices and 4 ports), the
-offset row met on the extracted pair (0.659 mV over 30 samples at tt), and
-the planted fault `comparator_load_unit` (a dummy unit joined in series at
-the `pre_p` end of its load, in the layout alone) caught by LVS, which read
-2997 um in the schematic against 3296.7 um in the layout.
-`signoff run signoff/ilitrip.toml` also ended in SIGNOFF PASS, with every
-row met, and caught its four planted faults:
-`divider_ratio` (four units below the tap) by divider_gain (18.96 LSB),
-`msb_swap` (bits 7 and 6 exchange their unit counts in the layout and the
-schematic alike, so LVS still matches) by model_sndr (9.97 dB),
-`debounce_early` (the debounce confirms one code early) by logic_bench (21
-failed checks), and `trim_sign` (the decode drives each magnitude bit to the
-other side's load) by trim_step_min (-0.44 mV at ff_hot), read at the
-extracted comparator's ports. `signoff/pending` holds one row, the model's
-trim code (above), which is a record outside CI and no row of signoff's.
-
-The drawn array takes 6075 um2 (`cap_dac.area_um2` of the same run). Its
-extraction puts 3.27 fF from the lsb node to fixed nodes, against a budget of
-12 fF, and 1.96 fF from lsb to the top node. Of the latter, 1.96 fF is the
-plate-edge coupling that every LSB-side unit carries to its own bottom plate
-in equal measure, so it scales all LSB-side weights alike. What remains beyond
-it, 0.0003 fF against a budget of 1 fF, is the coupling that moves the
-boundary steps. The dac_steps bench prints all three figures
-(`lsb_fixed_ff`, `lsb_top_total_ff`, `lsb_top_ff`). The MSB-side units sit in
-a common-centroid grid inside a ring of vss-tied dummies, and the bridge and
-the LSB-side units form one group at the centre, as the picture below shows
-(`make layout-png`).
+The array takes 6075 um2: its MSB-side units stand in a common-centroid grid
+inside a ring of `vss`-tied dummies, with the bridge and the LSB-side units
+as one group at the centre.
 
 ![cap_dac layout](doc/cap_dac_layout.png)
 
-The comparator takes 21011 um2 and the bias 5593 um2 (`comparator.area_um2`
-and `bias.area_um2` of the same run). The comparator's 52 load units stand
-as one row of 26 columns, 304 um tall, which sets the block's height: a
-`vss` dummy at each end, the twenty fixed units in a mirror-symmetric order
-so that both loads share a centroid, and the trim segments stacked in four
-columns at the centre. The input pair is a row of four halves between two
-dummies (`inp`, `inn`, `inn`, `inp`), with the pre-node MIM capacitors
-beside it, and the StrongARM is drawn symmetric about its centre line. The
-latch nodes cross between two strobe lines at equal distances, because one
-line above them alone gave a 0.37 mV offset
-(`doc/failures/comparator-strobe-coupling.rst`). Without mismatch the
-extracted comparator's offset is -0.088 mV at tt, against -0.068 mV on the
-schematic. Over 200 fixed-seed samples at tt (`make offset-compare`, outside
-CI) its offset sigma is 0.746 mV against the schematic's 0.832 mV, 10.4 %
-lower, within the 15 % goal. The bias stands as 21 columns of the loads'
-orientation beside its four devices.
+The comparator takes 21011 um2: its 52 load units stand as one row of 26
+columns, 304 um tall, with the input quad, the pre-node capacitors and the
+StrongARM above them.
 
 ![comparator layout](doc/comparator_layout.png)
 
+The bias takes 5593 um2: 21 reference columns in the loads' orientation,
+beside its four devices.
+
 ![bias layout](doc/bias_layout.png)
-
-The power figure counts every current from `vdd`, `vcell`, `vref` and `vcm`
-over two conversions at tt: about 0.82 uW from `vdd` and 0.65 uW from the
-cell through the divider. The potentiometer's own 4.5 uA from `vref` is the
-board's and is printed apart. The controller's 0.098 uW (internal 0.070,
-switching 0.026, leakage 0.002) comes from OpenSTA's `report_power` on the
-routed netlist at tt_025C_1v80, with the switching activity of an Icarus
-gate-level run of the same two conversions around the model, made by `make
-flow` before `signoff run`. The power bench adds it to the analog part, since
-the co-simulated controller draws no supply current in ngspice.
-
-The controller has 584 cells in 4644.5 um2 on sky130hd, routed by the stock
-OpenROAD flow with no violation (logic_flow bench of the same CI run, on the
-routed netlist with extracted RC). Timed one corner at a time with a 5 %
-derate, its worst slack is the hold slack of 0.194 ns at the fast corner
-(ff, -40 C, 1.95 V); setup has about 997 ns at the slow corner (ss, -40 C,
-1.60 V), since each phase of the 15 kHz clock lasts 33 us.
-
-`make test` took 1413 s in that CI run and the whole `.ci/run` 23 min 38 s
-on this machine's 8 cores, with an empty HOME on a clean clone, within the
-30-minute limit; the spec check of `ilitrip.toml` took 1097 s and its faults
-85 s. The fixed part of each comparator load is ten units of 299.7 um in
-place of 100 segments, which took the function bench's first 0.8 ms at tt
-from 100.0 to 92.0 G instructions under callgrind; the extraction of the
-comparator and the bias added none of note (91.9 G).
-
-The circuit has no feedback amplifier, and its only bias is fed from a
-resistor, so no stability or start-up run applies.
-
-The plot below is the normal-mode run of `make run` (function bench, tt),
-made before the array was drawn, with the schematic array. The cell steps
-through POR and BOR, Soft_rst is released after two cell codes above 800 mV
-and asserted after two codes below 910 mV once armed, and the potentiometer
-reads code 153 at 0.54 V.
-
-![function bench at tt](doc/function_tt.png)
-
-The records outside CI are in `doc/`: the trip levels, the crossing corners
-(every block met its row there, the closest being hold droop at 0.066 LSB and
-preamplifier gain at 10.78, both at ff, 85 C and 1.62 V), the mismatch and
-clock-duty runs, and the whole-circuit fault run.
 
 ## 3. Commands
 
@@ -332,18 +232,18 @@ The folders are laid out as below.
 
 These were seen in block and whole-circuit runs.
 
-- Untrimmed, the converter stepped into each threshold code 0.075 to 0.125 LSB
-  below the ideal transition at every corner (`make trip-levels`, on the
-  revision before the comparator was drawn). The model's
-  block parameters place it 0.17 to 0.27 LSB below: at code 137 and tt the
+- Untrimmed, the converter steps into each threshold code 0.22 to 0.33 LSB
+  below the ideal transition (`make trip-levels` on this revision), and the
+  model places it within 0.06 LSB of the circuit: at code 137 and tt the
   extracted bit weights stand 0.04 % short of binary (-0.08 LSB), the
   potentiometer's 4.5 uA through the 100 Ohm source of `vref` drops it by
   0.45 mV (-0.07 LSB), and the top node holds -0.29 mV after its reset switch
-  opens (-0.09 LSB). The two agreed within 0.06 LSB before the preamplifier
-  loads were segmented for the trim; what moved the circuit's trips up by
-  0.15 LSB is not yet found (`doc/failures/model-trim-code-above-circuit.rst`).
-  The wafer-sort trim removes the shift of each die either way, apart from the
-  board's `vref` droop, which the tester's `vref` does not have.
+  opens (-0.09 LSB). The wafer-sort trim removes the shift of each die either
+  way, apart from the board's `vref` droop, which the tester's `vref` does
+  not have. While the comparator was a schematic whose pre nodes carried no
+  capacitor, the circuit's trips stood 0.15 LSB higher and the model's trim
+  code up to two steps above the circuit's
+  (`doc/failures/model-trim-code-above-circuit.rst`).
 - The preamplifier gain is lowest where fast process and 85 C meet the 1.62 V
   supply (10.78 against the 10 that the offset budget assumes), not at ss_cold.
   The row preamp_gain holds the margin of 8 % in CI.
