@@ -536,10 +536,11 @@ The runs are the following.
 5. ``signoff run signoff/cap_dac.toml``.
 6. ``make mismatch`` (the mismatch record).
 
-The same CI run printed the figures below without a row of their own. The
-decision times come from ``signoff sim signoff/ilitrip.toml cmp_offset
---corner tt,ss_cold,ff_hot --samples 0``, one run at each corner without
-mismatch, on the extracted comparator and bias.
+Run [1] printed the figures below without a row of their own. The offsets
+without mismatch and the decision times come from ``signoff sim
+signoff/ilitrip.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 0`` on
+the same revision, one run at each corner, on the extracted comparator and
+bias.
 
 .. list-table::
    :header-rows: 1
@@ -1030,8 +1031,8 @@ At 1250 codes per second a 120 Hz tone repeats every 125 codes, so the record
 is not coherent with its 4096 codes and the 4-term Blackman-Harris window is
 used. An ideal 8-bit quantizer reads 48.61 dB in this test, and 48.61 to
 49.78 dB with an input offset of a fraction of an LSB, because the
-quantization error repeats with the tone. The model reads 49.10 to 49.25 dB,
-within that range. The spectrum below is the worst corner, ss_cold.
+quantization error repeats with the tone. The model reads 49.18 to 49.39 dB
+(model_sndr of run [1]), within that range. The spectrum below is the worst corner, ss_cold.
 
 .. image:: model_spectrum.png
 
@@ -1050,23 +1051,23 @@ power bench of run [1].
      - Power (uW)
      - Source
    * - ``vdd``: bias, comparator, drivers and interface cells
-     - 0.817
+     - 0.818
      - extracted analog blocks, kit cells schematic
    * - ``vcell``: divider
-     - 0.653
+     - 0.652
      - extracted divider
    * - ``vref`` and ``vcm``: array charge
      - 0.001
      - extracted array
    * - analog total
-     - 1.472
+     - 1.471
      - power bench
    * - controller: internal 0.070, switching 0.026, leakage 0.002
      - 0.098
      - routed netlist, OpenSTA at tt_025C_1v80 with the activity of a
        gate-level run of the same two conversions
    * - total
-     - 1.570
+     - 1.569
      - limit 12 uW, stretch 6 uW
 
 The potentiometer's own 4.5 uA from ``vref`` is the board's and is not
@@ -1230,33 +1231,44 @@ ended in SIGNOFF PASS in run [1], with the results below.
      - Checks
      - Planted fault, caught by
    * - ``cap_dac.toml``
-     - DRC clean in Magic and KLayout, LVS matched by netgen, the boundary
-       step row at every corner on the extracted array
+     - DRC clean in Magic and KLayout, LVS matched by netgen (72 devices
+       and 38 ports), the boundary step row at every corner on the
+       extracted array
      - ``bottom_plate``, a bit-7 unit joined to the bit-6 plate in the
        layout: LVS
    * - ``comparator.toml``
-     - DRC clean for the comparator and the bias, LVS matched
-       (@@CMPLVS@@), the offset row on 30 samples of the extracted pair
-       (@@CMPSIGMA@@ at tt)
+     - DRC clean for the comparator and the bias, LVS matched (93 devices
+       and 15 ports, 26 devices and 4 ports), the offset row on 30 samples
+       of the extracted pair (0.659 mV at tt)
      - ``comparator_load_unit``, a dummy unit joined in series at the
        ``pre_p`` end of its load, in the layout alone: LVS (2997 um in the
        schematic against 3296.7 um in the layout)
    * - ``divider.toml``
-     - DRC clean for the divider and the mux, LVS matched (@@DIVLVS@@), the
-       divider_gain row at every corner on the extracted divider and mux
+     - DRC clean for the divider and the mux, LVS matched (26 devices and
+       3 ports, 6 devices and 6 ports), the divider_gain row at every
+       corner on the extracted divider and mux
      - ``divider_ratio``, four units below the tap in the layout script and
-       the schematic alike: divider_gain (@@DIVFAULT@@)
+       the schematic alike: divider_gain (18.96 LSB at every corner)
    * - ``ilitrip.toml``
      - every row of the results table but the two above, at every corner,
        on the extracted blocks
      - ``msb_swap``, bits 7 and 6 exchange their unit counts in the layout
-       and the schematic alike: model_sndr (@@MSBFAULT@@);
+       and the schematic alike: model_sndr (9.97 dB at ss_cold);
        ``debounce_early``, the debounce confirms one code early:
-       logic_bench (@@DEBFAULT@@); ``trim_sign``, the decode drives each
-       magnitude bit to the other side's load: trim_step_min (@@TRIMFAULT@@,
-       read at the extracted comparator's ports)
+       logic_bench (21 failed checks); ``trim_sign``, the decode drives
+       each magnitude bit to the other side's load: trim_step_min
+       (-0.44 mV at ff_hot, read at the extracted comparator's ports)
 
-@@CITIME@@
+The last such run, on a clean clone of the revision that drew the divider
+and the mux, took 18 min 20 s on this machine's 8 cores with an empty HOME,
+within the 30-minute limit, of which ``make test`` took 1096 s. The
+configurations took 18 s (``cap_dac.toml``), 50 s (``comparator.toml``),
+7 s (``divider.toml``) and 885 s (``ilitrip.toml``, whose spec check took
+805 s and its faults 79 s). ``signoff/pending`` held no row. On the revision
+that drew the comparator, callgrind counted the function bench's first
+0.8 ms at tt at 92.0 G instructions with each comparator load's fixed part
+as ten units of 299.7 um, against 100.0 G with 100 segments, and 91.9 G
+with the comparator and the bias extracted.
 
 The records outside CI are listed in the README's commands section and kept
 in ``doc/``: the trip levels, the crossing corners, the mismatch and

@@ -452,8 +452,9 @@ The table lists every finding with the test or run that covers it.
        4.3 by 8.7 um mux between the divider's tap spine and the array's
        ``vin`` pins). ``signoff/ilitrip.toml`` lists the layouts of the
        divider, the mux, the array, the comparator and the bias, so every
-       bench of the CI run @@CIRUN@@ simulates every analog block but the
-       plate drivers as its extraction.
+       bench of ``.ci/run`` on a clean clone of that revision simulated
+       every analog block but the plate drivers as its extraction, and
+       every row was met.
    * - R28
      - serious
      - The segmented loads left the pre nodes with little more than the
