@@ -1161,8 +1161,9 @@ edge, jumps to the far edge and comes back in, so both ends of every run lie
 near the middle and the dummies sit beside segments inside a run. The series
 joins alternate between the two ends of the columns, as met2 straps beyond
 the heads. The four decoupling nfets stand in a column to the right, and
-``tap`` runs down a met2 spine over their gate contacts. The extraction puts
-38.5 fF on ``tap``, 37.0 fF of it to ``vss``, beside the nfets' 5 pF. netgen
+``tap`` runs down a met2 spine over their gate contacts. The extraction
+(``signoff extract signoff/divider.toml`` on the same revision) puts 38.5 fF
+on ``tap``, 37.0 fF of it to ``vss``, beside the nfets' 5 pF. netgen
 merges each run, so one segment too many is 12.5 % of the run above the tap
 and 8.3 % of the run below. In a scratch copy of the script, outside CI, a
 dummy joined at the end of either run failed LVS (2546 against 2864.2 um
@@ -1175,8 +1176,8 @@ columns are mirror images about the centre line, on which ``vin`` joins their
 inner strips. The select inverter and its tap cell sit upside down on the
 centre line above the pfets and share their n-well. ``sel`` and ``sel_b``
 cross on met3 above the inverter, and each carries a short stub over its own
-half, so that both put the same met3 above the channels. The extraction puts
-0.69 fF from ``vin`` to fixed nodes, 0.477 fF from ``vin`` to each of
+half, so that both put the same met3 above the channels. The same extraction
+puts 0.69 fF from ``vin`` to fixed nodes, 0.477 fF from ``vin`` to each of
 ``in0`` and ``in1``, and 0.082 and 0.083 fF to ``sel`` and ``sel_b``.
 
 .. image:: input_mux_layout.png

@@ -26,6 +26,7 @@ TRIM_STEP_FIGURES = ["step_min_mv", "step_max_mv", "wrong_sign_steps", "range_up
                      "minus_zero_mv"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
 # ---------------------------------------------------------------------------
 # array run plan
 # ---------------------------------------------------------------------------
